@@ -1,0 +1,35 @@
+* itapek: peak detector top level
+
+.subckt itapek vdd vss vin vcm iref rst test preset out tp
+
+xbias vdd vss iref nbias ncasc pbias pcasc bias
+xcore vdd vss vin hold hold g nbias pbias pcasc s1 s1b core
+xbuffer vdd vss hold out out nbias buffer
+xswitches vdd vss g out vcm tp s2 s2b s3 s3b s4 s4b s5 s5b switches
+xcontrol vdd vss rst test preset s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b control
+
+* hold capacitor, 10 pF as two 5 pF plates
+xchold1 hold vss cap_cmim w=57.7u l=57.7u
+xchold2 hold vss cap_cmim w=57.7u l=57.7u
+
+* estimated wire loads
+xwhold hold vss cparasitic c=30f
+xwg g vss cparasitic c=15f
+xwout out vss cparasitic c=20f
+xwvin vin vss cparasitic c=10f
+xwvcm vcm vss cparasitic c=10f
+xwtp tp vss cparasitic c=20f
+xwnbias nbias vss cparasitic c=20f
+xwpbias pbias vss cparasitic c=10f
+xws1 s1 vss cparasitic c=5f
+xws1b s1b vss cparasitic c=5f
+xws2 s2 vss cparasitic c=5f
+xws2b s2b vss cparasitic c=5f
+xws3 s3 vss cparasitic c=5f
+xws3b s3b vss cparasitic c=5f
+xws4 s4 vss cparasitic c=5f
+xws4b s4b vss cparasitic c=5f
+xws5 s5 vss cparasitic c=5f
+xws5b s5b vss cparasitic c=5f
+
+.ends itapek
