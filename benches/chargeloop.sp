@@ -1,6 +1,5 @@
 * chargeloop: charge loop broken at sense, DC sink on hold sets the charge current
 
-.include spice/comparator.spice
 
 xbias vdd 0 iref nbias ncasc pbias pcasc bias
 xcore vdd 0 vin sense hold g nbias pbias pcasc s1 s1b core

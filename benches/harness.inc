@@ -1,7 +1,6 @@
 * shared testbench sources and loads around the whole circuit
 
 .include spice/itapek.spice
-.include spice/comparator.spice
 
 xdut vdd 0 vin vcm iref rst test preset out tp itapek
 

@@ -1,3 +1,5 @@
+.include comparator.spice
+
 .subckt core vdd vss vin sense hold g nbias pbias pcasc s1 s1b
 
 xcomparator vdd vss vin sense nbias gate comparator
