@@ -11,8 +11,20 @@ leakage through an hv mirror, and a unity-gain current-mirror OTA buffers the he
   iref --> bias --> every block        rst test preset --> control --> S1..S5
 ```
 
-The first cut of every block is in transistors under spice/. Its results are not yet closed, so the results
-table is empty and every row stands in signoff/pending.
+The first cut of every block is in transistors under spice/. The figures below are schematic, from
+`signoff sim signoff/itapek.toml BENCH --corner C` on the first cut, with no mismatch. Rows not yet met or not yet
+run stand in signoff/pending.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| function, error (mV) | 4.49 | 1.26 | 9.89 | within ±15 |
+| settling (us) | 3.0 | 3.0 | 593 | 200 or less |
+| charge_loop, worst phase margin (deg) | 52.7 | 37.5 | 45.3 | 45 or more |
+| phase_margin, buffer (deg) | 70.9 | | | 55 or more |
+| test_pin, worst error (mV) | -0.65 | -0.58 | -0.75 | within ±2 |
+| supply_current (uA) | 7.17 | | | 8 or less |
+
+The CI wall time and the slowest testbench are not recorded yet.
 
 ## Commands
 
