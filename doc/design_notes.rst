@@ -18,3 +18,21 @@ Overlap of S3 and S4
 
 In the first decode S3 waited only for S1 and S2, so at ff_hot S3 and S4 were on together for 43 ps when
 preset ended, which joins the buffer output to the tester. The gate of S3 now also takes s4.
+
+Buffer gain and stability
+-------------------------
+
+Plain 1:2 PMOS mirrors gave only 47 to 53 dB of open-loop gain at tt, so the mirrors are self-cascode pairs
+(8 um by 4 um over 16 um by 1 um). Lengthening the mirrors to 8 um instead cost the phase margin (17 degrees).
+Without compensation the margin was 37 to 45 degrees near 1 MHz, and a 4.5 pF cap_cmim on out sets it to
+69 to 76 degrees at about 0.35 MHz. The gain is still under 60 dB at ss_cold near 0.9 V (43 dB), where the
+output PMOS has only 0.18 V across it.
+
+Comparator ripple and clamps
+----------------------------
+
+With a 4 um by 10 um input pair the hold followed vin by 14 mV peak to peak, because in the trough the sense
+device went into reverse triode and its channel charge coupled onto hold. Stronger clamps (4 um by 2 um, bulk
+on source) and a 2 um by 5 um pair bring the ripple to 0.3 to 2.9 mV. A plain Miller capacitor left almost
+no phase margin, because the hold capacitor already integrates, so a series rhigh places a zero below the
+crossover.

@@ -20,16 +20,16 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        droop in 1 ms against 5 mV, and cannot copy a replica current of a few pA.
      - high
      - The mirror is sg13_hv NMOS, and the replica drain is held near the hold voltage by an hv cascode.
-     - ``droop`` at every corner at 70 C prints ``droop_mv``, the replica current ``replica_pa`` and
-       the mirror current ``sink_pa``. Row droop.
+     - None yet. The ``droop`` testbench, which is to print ``droop_mv`` with the replica and mirror
+       currents at 70 C, is not written, so row droop stands in ``signoff/pending``.
    * - R2
      - Reset at ss_cold from 0.9 V through an hv PMOS whose well is at vdd leaves the hold at 0.63 to
        0.74 V after 100 us, so the next 50 mV reading is 40 to 90 mV high.
      - high
      - The hv PMOS of S1, S2 and S4 sit in an n-well tied to g.
-     - ``function`` resets from a 300 mV burst down to a 50 mV burst at every corner and prints
-       ``error_mv`` and ``reset_mv``. ``testpin`` presets downward as well as upward and prints
-       ``down_preset_mv``. Rows function and test_pin.
+     - ``function`` resets from a 300 mV burst, with the input still on, down to a 50 mV burst at every
+       corner and prints ``error_mv`` and ``reset_mv``. ``testpin`` presets downward as well as upward and
+       prints ``down_preset_mv``. Rows function and test_pin.
    * - R3
      - A comparator gain of 40 to 70 turns the 0.4 V spread of the charge device's turn-on gate level
        into 6 to 13 mV of offset, and an uncompensated loop at higher gain overshoots the first
@@ -60,7 +60,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        ff_hot the charge device leaked 1.55 times the replica.
      - medium
      - The charge gate sits within 2 mV of the replica gate in hold.
-     - ``droop`` prints ``gate_offset_mv``, the charge gate against the replica gate, at 70 C. Row droop.
+     - None yet. The ``droop`` testbench, which is to print the charge gate against the replica gate at
+       70 C, is not written. Row droop stands in ``signoff/pending``.
    * - R7
      - Floating test and preset pins leave the decode unknown, can park the part in preset, and draw 4 to
        7 uA of crossover current each.
