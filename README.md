@@ -24,7 +24,7 @@ run stand in signoff/pending.
 | test_pin, worst error (mV) | -0.65 | -0.58 | -0.75 | within ±2 |
 | supply_current (uA) | 7.17 | | | 8 or less |
 
-The CI wall time and the slowest testbench are not recorded yet.
+`make test` took 83 s in a clean clone on 8 cores (whole `signoff run`, SIGNOFF OPEN). The time of the slowest testbench on its own is not recorded yet.
 
 ## Commands
 
