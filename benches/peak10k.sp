@@ -2,9 +2,9 @@
 
 .include benches/harness.inc
 
-* six bursts of three periods, amplitude up by 50 mV each, phase continuous
+* six bursts of three periods, amplitude up by 50 mV each from 50 mV, phase continuous
 .param t0=25u f=10k span=300u
-bsig sig 0 v = 0.6 + 0.025*(1+floor((time-t0)/span))*sin(2*pi*f*(time-t0))*((time>t0)&&(time<t0+6*span))
+bsig sig 0 v = 0.6 + 0.05*(1+floor((time-t0)/span))*sin(2*pi*f*(time-t0))*((time>t0)&&(time<t0+6*span))
 
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
 vtest testsrc 0 0

@@ -3,7 +3,7 @@
 .include benches/harness.inc
 
 .param t0=25u f=1k span=3m
-bsig sig 0 v = 0.6 + (0.025+0.125*(time>t0+span))*sin(2*pi*f*(time-t0))*((time>t0)&&(time<t0+2*span))
+bsig sig 0 v = 0.6 + (0.05+0.25*(time>t0+span))*sin(2*pi*f*(time-t0))*((time>t0)&&(time<t0+2*span))
 
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
 vtest testsrc 0 0

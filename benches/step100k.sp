@@ -3,7 +3,7 @@
 .include benches/harness.inc
 
 .param t0=25u f=100k tstep=105u
-bsig sig 0 v = 0.6 + (0.025+0.125*(time>tstep))*sin(2*pi*f*(time-t0))*(time>t0)
+bsig sig 0 v = 0.6 + (0.05+0.25*(time>tstep))*sin(2*pi*f*(time-t0))*(time>t0)
 
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
 vtest testsrc 0 0

@@ -4,7 +4,7 @@
 
 * 200 mV at 10 kHz for three periods
 .param t0=25u f=10k
-bsig sig 0 v = 0.6 + 0.1*sin(2*pi*f*(time-t0))*((time>t0)&&(time<t0+3/f))
+bsig sig 0 v = 0.6 + 0.2*sin(2*pi*f*(time-t0))*((time>t0)&&(time<t0+3/f))
 
 * modes: reset, acquire, test read, preset up, read, preset down, read
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
@@ -22,6 +22,8 @@ rforce tpforce tp 50
 
 .control
 tran 100n 3200u 0 500n
+meas tran before_entry find v(xdut.hold) at=339u
+meas tran after_entry find v(xdut.hold) at=400u
 meas tran read_tp find v(tp) at=590u
 meas tran read_hold find v(xdut.hold) at=590u
 meas tran up_tp find v(tp) at=1890u
@@ -33,6 +35,9 @@ let up_error = 1000*(up_tp - up_hold)
 let down_error = 1000*(down_tp - down_hold)
 let up_preset_mv = 1000*(up_hold - 0.9)
 let down_preset_mv = 1000*(down_hold - 0.6)
+* hold change across the test-read entry, tp starting at 0 V
+let entry_mv = 1000*(after_entry - before_entry)
+echo "entry_mv = $&entry_mv"
 print up_preset_mv down_preset_mv
 echo "error_mv = $&read_error"
 echo "error_mv = $&up_error"

@@ -20,8 +20,9 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        droop in 1 ms against 5 mV, and cannot copy a replica current of a few pA.
      - high
      - The mirror is sg13_hv NMOS, and the replica drain is held near the hold voltage by an hv cascode.
-     - None yet. The ``droop`` testbench, which is to print ``droop_mv`` with the replica and mirror
-       currents at 70 C, is not written, so row droop stands in ``signoff/pending``.
+     - ``droop`` prints ``droop_mv`` at 70 C at every corner with ``replica_pa`` and ``sink_pa``: 3.33 and
+       3.67 pA at ff_hot after a 300 mV acquisition, so the sink copies the replica. Row droop, which
+       misses at ff_hot (7.57 mV) for another cause and stands in ``signoff/pending``.
    * - R2
      - Reset at ss_cold from 0.9 V through an hv PMOS whose well is at vdd leaves the hold at 0.63 to
        0.74 V after 100 us, so the next 50 mV reading is 40 to 90 mV high.
@@ -38,7 +39,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - Comparator gain of at least 60 dB near the trip, a PMOS source that bounds the charge current, and
        a compensated charge loop with at least 45 degrees of margin.
      - ``chargeloop`` prints ``phase_margin_deg`` at 0.1 uA, 1 uA and 1.9 uA of charge current (row
-       charge_loop). ``function`` reads the 100 kHz burst. ``step100k`` runs to 1 ms with the input
+       charge_loop, at least 60.1 degrees). ``function`` reads the 100 kHz burst. ``step100k`` runs to 1 ms with the input
        present and prints ``creep_mv``.
    * - R4
      - With unequal branch drain voltages the buffer's systematic offset is 2 to 4.5 mV at 0.9 V at
@@ -60,8 +61,9 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        ff_hot the charge device leaked 1.55 times the replica.
      - medium
      - The charge gate sits within 2 mV of the replica gate in hold.
-     - None yet. The ``droop`` testbench, which is to print the charge gate against the replica gate at
-       70 C, is not written. Row droop stands in ``signoff/pending``.
+     - ``droop`` prints ``gate_gap_mv``, the charge gate below the replica gate while holding at 70 C:
+       2.9 to 4.2 mV over the corners, so the 2 mV of the fix is not met yet. The uncancelled current
+       (``charge_pa`` less ``sink_pa``) is 0.1 pA at ff_hot. Row droop stands in ``signoff/pending``.
    * - R7
      - Floating test and preset pins leave the decode unknown, can park the part in preset, and draw 4 to
        7 uA of crossover current each.
@@ -79,5 +81,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        ff_hot.
      - low
      - Measured, and the precharge is stated in the datasheet.
-     - ``testpin`` starts with tp at 0 V and prints ``error_mv`` for the first read. The datasheet is not
-       written yet.
+     - ``testpin`` starts with tp at 0 V, prints ``error_mv`` for the first read and ``entry_mv``, the
+       hold's change across the entry: -9.9 mV at tt and -38.6 mV at ff_hot from 0.8 V, far above the
+       estimate. No row holds it yet and it stands in ``signoff/pending``. The datasheet is not written
+       yet.

@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp inn nbias out
+.subckt comparator vdd vss inp inn nbias out mirror
 
 * tail, 1 uA from nbias
 xtail tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
@@ -8,6 +8,7 @@ xinp mirror inp tail vss sg13_lv_nmos w=2u l=5u ng=1
 xinn first inn tail vss sg13_lv_nmos w=2u l=5u ng=1
 
 * mirror load, wide enough for vsg near 0.4 V at ss
+* mirror is a port so that the core can feed its charge-current copy into the diode
 xloadp mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1
 xloadn first mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=1
 
