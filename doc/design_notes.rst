@@ -93,3 +93,13 @@ Entering test read with tp at 0 V pulls out, and with S3 closed also g and S1's 
 the tester's 50 pF charges. The hold moves by -9.9 mV at tt, -1.3 mV at ss_cold and -38.6 mV at ff_hot from
 0.8 V (testpin, entry_mv). The loss through S1's hold-side junction was not split out. The test_pin row still
 passes because it compares tp with the hold after the loss. It is not mended yet.
+
+Operating point of the mismatch samples
+---------------------------------------
+
+In the clean-clone `signoff run`, the operating point of four of the five tt samples of peak10k failed gmin
+stepping. Three converged by source stepping and sample 4 only by ngspice's transient operating point, which
+signoff notes. The bench starts with rst high, which fixes every output of control, and 20 us of reset
+bring the hold to the common mode before the first burst. Sample 4 is also the worst sample at ss_cold and
+ff_hot, where its operating point converged by gmin stepping, so its error of -4.79 mV at tt is put down to
+its mismatch. The convergence itself is not mended.

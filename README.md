@@ -34,7 +34,9 @@ or not built yet stand in signoff/pending.
 The test_pin row compares tp with the hold after the test-read entry. Entering test read with tp at 0 V moves
 the hold itself by -9.9 mV at tt and -38.6 mV at ff_hot (testpin, entry_mv), which is listed in signoff/pending.
 
-CI_TIME_LINE
+`bash .ci/run` took 296 s in a clean clone on 8 cores with an empty HOME, of which `make test` (pytest, the whole
+`signoff run` with its planted fault, SIGNOFF OPEN) took 286 s. The slowest testbench on its own is step100k,
+174 to 177 s a corner by `signoff sim`, while eight runs shared the eight cores.
 
 ## Commands
 
