@@ -47,7 +47,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        ss_cold, and tp is read against the hold node.
      - high
      - Equal branch drain voltages and long output channels in the buffer, tp capped at 0.9 V.
-     - ``testpin`` reads tp against hold near 0.7 V and after presets to 0.9 V and 0.6 V at every corner,
+     - ``testpin`` reads tp against hold near 0.8 V and after presets to 0.9 V and 0.6 V at every corner,
        ``error_mv``. Row test_pin. The model's block simulation of the buffer offset is not built yet.
    * - R5
      - Counting only the input pairs, the error budget missed the loads and mirrors; with them the
