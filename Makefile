@@ -1,7 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: function test pytest signoff clean
+.PHONY: function test pytest layout plot signoff montecarlo crossings clean
 
 function:
 	signoff sim signoff/itapek.toml function --corner tt
@@ -13,11 +15,39 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py $@
+
+# the layout picture in doc/, written from the GDS and committed
+plot: build/gds/core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/plot.py $< doc/core_layout.png 800
+
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
+	done
+
+# mismatch spread of the peak error, outside CI
+MONTECARLO_SAMPLES ?= 50
+
+montecarlo:
+	-signoff sim signoff/itapek.toml peak10k --corner tt --samples $(MONTECARLO_SAMPLES) --out build/montecarlo
+	$(PYTHON) scripts/montecarlo.py build/montecarlo --corner tt --samples $(MONTECARLO_SAMPLES)
+
+# each block's shortest bench at the crossings beyond the locked corners, outside CI
+CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := chargeloop loop bufferoffset testpin supply function
+
+crossings:
+	@for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim signoff/crossings/itapek_crossings.toml $$bench --corner $$corner \
+				--out build/crossings/$$corner/$$bench || exit 1; \
+		done; \
 	done
 
 clean:

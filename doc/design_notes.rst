@@ -27,6 +27,82 @@ Without compensation the margin was 37 to 45 degrees near 1 MHz, and a 4.5 pF ca
 76 degrees at about 0.35 MHz. The gain is still under 60 dB at ss_cold near 0.9 V (43 dB), where the output
 PMOS has only 0.18 V across it.
 
+Comparator and charge path, second cut
+--------------------------------------
+
+The repairs of the sense device's leakage, the charge loop's stability and the overshoot were sized together
+in block decks of the core (the charge loop broken as in chargeloop, the holding operating point at 70 C, and
+short transients with the guard driven by a follower), six variants at a time at each corner, before the whole
+circuit was run.
+
+The first cut's 2 um by 5 um sense device carried the tail at Vgs 0.48 V with 0.04 V across it, and drew 29.6 pA
+from the hold at ff_hot, 70 C. A 30 um by 1 um pair in 5 um fingers runs in weak inversion (Vgs 0.16 V there),
+but its drain still followed first down, because the first cut's clamps were PMOS diodes between the mirror node
+and first. An NMOS follower from vdd driven by the mirror node kept the drain up, but it also held first so
+high that the pull-up could no longer lift the charge gate to the replica's level (24 mV below it). The clamp
+is now an NMOS follower from vdd driven by the comparator's output. It acts only while the output is high, in
+hold, and there first sits a Vgs below vdd. The sense device then has 0.2 V across it and draws 1.8 pA, and the
+charge gate sits 1.85 mV below the replica's gate (droop testbench, ff_hot, 70 C).
+
+The chargeloop testbench, stepped to 80% and 95% of the source's full current, found no crossover on the first
+cut. Its operating points had a second state: with a 2 uA sink at tt the hold sat at 1.06 V against 0.75 V on
+vin with the charge gate at 0.24 V. The quarter copy of the charge current lifted the comparator's mirror node,
+the clamp from the mirror node to first passed the excess into first, and first held the charge device on.
+The revised clamp has no path from the mirror node into first, and the copy's source is on vdd. chargeloop now
+finds 66.9, 72.9 and 55.6 degrees as the worst of its five currents at tt, ss_cold and ff_hot (schematic).
+
+The Miller capacitor, its zero resistor and the copy's width set the overshoot. With the first stage in weak
+inversion a smaller Miller capacitor let the crest release overshoot: 10 um square with 912 um of rhigh gave
++12.8 mV at tt and +39.9 mV at ff_hot, and 7 um square +54 and +98 mV (block transients). 14 um square with 456 um of rhigh
+and a quarter copy held the crest release to +0.03, -1.07 and +3.27 mV at tt, ss_cold and ff_hot with the
+copy's source on the source node, and to -1.37, -2.30 and +2.02 mV with it on vdd. A copy of a third instead
+of a quarter moved the crest release at ss_cold to -3.4 mV. The first cut's gate clamp (an hv PMOS diode from
+the charge gate to the source node) was dropped: without it the crest release read -1.90, -2.59 and +1.59 mV
+in the same decks.
+
+In the whole circuit (signoff sim, schematic) the function testbench now reads -0.99, -1.13 and -1.02 mV at tt,
+-2.34, -1.16 and -1.71 mV at ss_cold and +1.08, +0.64 and +2.27 mV at ff_hot (300 mV at 100 kHz, 50 mV at
+10 kHz, release at a crest). The 100 kHz first peak overshoots by 1.1 mV at ff_hot, and step100k settles in
+7.7 us at every corner, because the stepped detector reaches the reference's level on its first 300 mV crest.
+
+Buffer offset and area
+----------------------
+
+The kit applies its threshold mismatch to each device on its own, so a pair of area WL has a spread of
+sqrt(2) x 3.9 mV um / sqrt(WL). The first cut's 3 um by 12 um pair alone gives 0.92 mV sigma, in line with the
+0.93 mV measured over 24 seeds, and a pair of 75 um2 devices still gives 0.64 mV. Under 0.45 mV sigma with the
+PMOS loads counted needs about 700 um2 per input device, so the pair is 140 um by 5 um in 10 um fingers. W/L
+of 28 keeps it in weak inversion, and with its drain about 0.24 V above the gate at ff_hot the input device on
+the hold draws 5.9 pA at 0.9 V (bufferoffset at 70 C).
+
+Single lv fingers wider than about 20 um run at a higher threshold in this kit. A PMOS diode of 80 um by 4 um
+drawn as one finger sat at Vsg 0.53 V at ss_cold against 0.365 V with eight fingers, which left the input
+drains too close to the tail at 0.9 V in. Every large device now uses fingers of 10 um or less.
+
+The way to 60 dB at 0.9 V at ss_cold, where the output stack has only 0.18 V, took five revisions (scratch
+runs of the buffer alone and the loop bench):
+
+* an 80 um by 5 um pair with a 160 um by 0.5 um bottom device in each output stack gave 54.5 dB, from
+  drain-induced barrier lowering in the short bottom device;
+* a 320 um by 1 um bottom device gave 60.5 dB and 61.2 degrees at ff_hot;
+* a 400 um by 1.5 um bottom device gave 62.4 dB, but the phase margin fell to 62.7 degrees at ff_hot;
+* a 4 um by 24 um turn-round mirror restored 65.2 degrees but raised the offset, and was not kept;
+* a single 3 um by 4 um tail drew 1.8 to 1.94 uA against the 1.5 uA intended, so the tail is three copies of
+  the bias network's 1 um by 4 um device.
+
+The mirrors are now 1:1 with a 1.5 uA tail, because large matched mirrors put their poles only a few times
+above the unity-gain frequency, and a 1:2 ratio would need about 2.25 times the compensation (estimated, not
+simulated). The 17 pF cap_cmim on out holds the unity-gain frequency near 0.15 MHz. The buffer is the largest
+block of the part.
+
+At ff_hot with the hold low, the input device's drain sits about 0.54 V above its gate, and tunnelling from
+the drain pushes about 35 pA into the hold at 0.655 V. In the droop testbench's 50 mV case the hold then rises
+by 2.5 mV in 1 ms, inside the droop row but a contributor of the opposite sign.
+
+The tester's 100 MOhm draws 9 nA at 0.9 V, which the follower's closed-loop output resistance of 55 to 60 kOhm
+turns into about -0.5 mV at tp. This is more than the 0.2 mV kept for the read in the error budget, and the
+test_pin row is still met (testpin).
+
 Comparator ripple and clamps
 ----------------------------
 
@@ -72,9 +148,9 @@ The hold under a running 100 kHz input
 
 With the 300 mV, 100 kHz sine left running, the hold settles 8 to 15 mV under the peak and then droops between
 crests: at 1 ms it is 11.1 mV under at tt, 16.9 mV at ss_cold and 4.9 mV at ff_hot (step100k, error_end_mv).
-Near a 100 kHz crest vin stays within 8 mV of its peak for under 0.8 us, shorter than the comparator needs to
-turn the charge device on from a small overdrive, so later crests no longer top the hold up. This is also why
-settling misses its limit. It is not mended yet.
+Near a 100 kHz crest vin stays within 8 mV of its peak for under 0.8 us, shorter than the comparator needed to
+turn the charge device on from a small overdrive, so later crests no longer topped the hold up. This was also
+why settling missed its limit. The second cut of the comparator and charge path mends it.
 
 Droop from gate tunnelling
 --------------------------
@@ -84,15 +160,63 @@ the hold at 0.89 V at ff_hot, the comparator's sense gate draws 21.9 pA and the 
 while the charge device (+3.55 pA) and the compensating sink (-3.67 pA) cancel to 0.1 pA and S1 draws 0.02 pA.
 The droop is 7.57 mV against 5 mV. While holding, the sense device sits at Vgs 0.34 V and Vds 0.19 V with the
 whole tail current. The two gates draw 2.2 and 1.3 pA per um2, the level of an inverted channel rather than of
-weak inversion. It is not mended yet.
+weak inversion. The second cut of the comparator and the larger buffer pair mend it.
 
 Test-read entry with a discharged tester
 ----------------------------------------
 
-Entering test read with tp at 0 V pulls out, and with S3 closed also g and S1's well, down towards 0 V while
-the tester's 50 pF charges. The hold moves by -9.9 mV at tt, -1.3 mV at ss_cold and -38.6 mV at ff_hot from
-0.8 V (testpin, entry_mv). The loss through S1's hold-side junction was not split out. The test_pin row still
-passes because it compares tp with the hold after the loss. It is not mended yet.
+Entering test read with tp at 0 V pulls out, and with S3 closed also g, down towards 0 V while the tester's
+50 pF charges. S1's PMOS had its n-well on g, so its hold-side junction was forward biased by most of the hold
+voltage for the 45 us or so that the buffer needs to recharge the tester. The hold moved by -9.9 mV at tt,
+-1.3 mV at ss_cold and -38.6 mV at ff_hot from 0.8 V (testpin, entry_mv), while the test_pin row still passed
+because it compared tp with the hold after the loss.
+
+S1's PMOS now has its n-well on the hold node. The hold-side junctions are then at zero bias in every mode,
+and a guard pulled low only reverse-biases the guard-side junction. Reset and preset keep the benefit of the
+earlier well: the well is at the source whenever the hold is discharged, so there is no body effect. The
+well's own junction to the substrate now hangs on the hold node; the kit's MOS model does not carry it, and
+it is estimated by hand below. With the fix, testpin at ff_hot read -0.47 mV with tp at 0.06 V and -0.39 mV
+with tp at 0.89 V over the 60 us after test rises, which is the droop of that corner over 60 us (signoff sim,
+schematic, before the droop repair).
+
+The well's junction to the substrate is not simulated. The n-well of an 8 um by 0.4 um hv PMOS with the kit's
+enclosures is some 30 um2. The kit's diode models for its n+ to substrate junction give saturation currents of
+about 1e-18 A/um2 at 27 C, which at 70 C puts the well in the femtoampere range. The same models carry a
+soft-breakdown term, fitted in reverse bias, that alone gives 7 pA/um2 at 0.9 V (0.2 nA for 30 um2 of n+ at
+ff_hot, 70 C, in an operating point of the antenna diode). Whether a junction of the lightly doped well follows
+that term is not settled by the kit's documents, so the well's leakage stays an open risk of this fix, recorded
+in the design review (R12).
+
+Hold coupled into the leakage mirror in the first drawing
+---------------------------------------------------------
+
+With the first drawing of the core simulated extracted, the droop testbench at tt, 70 C read 4.2 mV against
+2.7 mV for the schematic, and the core's hold port drew 7.4 pA against 0.5 pA. The device currents on the hold
+were the same in both. A short deck (bias and core, the hold forced from 0.6 to 0.9 V with vin at 0.6 V, tt,
+70 C) showed the cause: 1.2 ms after the step the extracted core drew 7.6 pA from the hold and the schematic
+0.6 pA, while with the hold held still both drew under 0.1 pA. The drawing ran the hold's Metal2 track beside
+those of replica and leak, the high-impedance nodes of the leakage mirror that carry picoamperes, and about
+5 fF and 0.5 fF of wiring capacitance kicked them up with every acquisition. They then recover over
+milliseconds, and until then the compensating sink draws too much. The tracks of hold are now kept apart from
+the mirror's nets.
+
+The core's hold port, extracted
+-------------------------------
+
+With the redrawn core extracted, the droop testbench at 70 C still finds the core's hold port drawing 7.4 pA at
+tt and 8.5 pA at ss_cold after a 300 mV acquisition (it supplies 1.8 pA at ff_hot), where the schematic core
+draws under 0.5 pA. The redrawn tracks keep the hold's coupling to replica and leak at 0.75 and 0.43 fF, and a
+short deck of bias and core with the hold stepped from 0.6 to 0.9 V reads the extracted and schematic cores
+within 0.35 pA of each other 1.2 ms after the step. The droop row holds (2.04 and 1.72 mV), and the cause of the
+difference in the whole circuit is not found yet.
+
+Extracted crest release
+-----------------------
+
+With the core extracted, the reset released at a crest reads +7.8 mV at tt and +4.4 mV at ss_cold, against
+-1.0 and -1.7 mV for the schematic core (function testbench), and the first 100 kHz peak comes out 3.1 and
+3.9 mV low instead of 1.0 and 2.3 mV. The drawing adds 441 fF of wiring capacitance to the core (pex of
+signoff/core.toml), and which of it moves the crest release was not traced. The function rows hold.
 
 Operating point of the mismatch samples
 ---------------------------------------
@@ -103,3 +227,7 @@ signoff notes. The bench starts with rst high, which fixes every output of contr
 bring the hold to the common mode before the first burst. Sample 4 is also the worst sample at ss_cold and
 ff_hot, where its operating point converged by gmin stepping, so its error of -4.79 mV at tt is put down to
 its mismatch. The convergence itself is not mended.
+
+In the 50-sample run of ``make montecarlo`` (peak10k at tt, core extracted), sample 28 stopped with a time step
+too small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. The other 49 samples
+ran. This convergence failure is not mended either.

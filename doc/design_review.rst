@@ -21,9 +21,9 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        droop in 1 ms against 5 mV, and cannot copy a replica current of a few pA.
      - high
      - The mirror is sg13_hv NMOS, and the replica drain is held near the hold voltage by an hv cascode.
-     - ``droop`` prints ``droop_mv`` at 70 C at every corner with ``replica_pa`` and ``sink_pa``: 3.33 and
-       3.67 pA at ff_hot after a 300 mV acquisition, so the sink copies the replica. Row droop, which
-       misses at ff_hot (7.57 mV) for another cause and stands in ``signoff/pending``.
+     - ``droop`` prints ``droop_mv`` at 70 C at every corner and the current of the core's hold port,
+       which carries the charge device, the sink and S1 together: +1.8 pA at ff_hot and -7.4 pA at tt
+       after a 300 mV acquisition, core extracted (row droop, 2.04, 1.72 and 3.80 mV).
    * - R2
      - Reset at ss_cold from 0.9 V through an hv PMOS whose well is at vdd leaves the hold at 0.63 to
        0.74 V after 100 us, so the next 50 mV reading is 40 to 90 mV high.
@@ -39,32 +39,36 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - high
      - Comparator gain of at least 60 dB near the trip, a PMOS source that bounds the charge current, and
        a compensated charge loop with at least 45 degrees of margin.
-     - ``chargeloop`` prints ``phase_margin_deg`` at 0.1 uA, 1 uA and 1.9 uA of charge current (row
-       charge_loop, at least 60.1 degrees). ``function`` reads the 100 kHz burst. ``step100k`` runs to 1 ms with the input
-       present and prints ``creep_mv``.
+     - ``chargeloop`` prints ``phase_margin_deg`` at 0.1 uA, 1 uA and 50, 80 and 95% of the source's full
+       current (row charge_loop, at least 53.9 degrees, core extracted). ``function`` reads the 100 kHz
+       burst. ``step100k`` runs to 1 ms with the input present and prints ``creep_mv`` (under 0.3 mV). The
+       comparator's gain was read from block decks (65 to 67 dB at tt and ff_hot, 70 C); no testbench of
+       the project prints it yet.
    * - R4
      - With unequal branch drain voltages the buffer's systematic offset is 2 to 4.5 mV at 0.9 V at
        ss_cold, and tp is read against the hold node.
      - high
      - Equal branch drain voltages and long output channels in the buffer, tp capped at 0.9 V.
      - ``testpin`` reads tp against hold near 0.8 V and after presets to 0.9 V and 0.6 V at every corner,
-       ``error_mv``. Row test_pin. The model's block simulation of the buffer offset is not built yet.
+       ``error_mv``. Row test_pin. ``bufferoffset`` prints the follower's offset at 0.6, 0.75 and 0.9 V
+       (nominal 0.04 mV or less at every corner).
    * - R5
      - Counting only the input pairs, the error budget missed the loads and mirrors; with them the
        3 sigma error is 15.4 to 17 mV.
      - medium
      - Every matched pair budgeted at 1.5 mV sigma per block, gate areas in the tens of um2, buffer gain of
        at least 60 dB.
-     - ``peak10k`` with 5 mismatch samples at each corner, ``error_mv`` (row peak_error). The 50-sample
-       make target and the model's budget are not built yet.
+     - ``peak10k`` with 5 mismatch samples at each corner, ``error_mv`` (row peak_error, -4.6 mV at
+       worst). ``make montecarlo``: 49 of 50 samples at tt ran, mean plus 3 sigma of the worst error
+       5.34 mV. The model's budget is not built yet.
    * - R6
      - In hold the charge gate sat about 20 mV below vdd while the replica gate sat at its source, so at
        ff_hot the charge device leaked 1.55 times the replica.
      - medium
      - The charge gate sits within 2 mV of the replica gate in hold.
      - ``droop`` prints ``gate_gap_mv``, the charge gate below the replica gate while holding at 70 C:
-       2.9 to 4.2 mV over the corners, so the 2 mV of the fix is not met yet. The uncancelled current
-       (``charge_pa`` less ``sink_pa``) is 0.1 pA at ff_hot. Row droop stands in ``signoff/pending``.
+       1.85 mV at ff_hot and 2.2 and 2.6 mV at tt and ss_cold after a 300 mV acquisition, 2.6 to 4.5 mV
+       after a 50 mV one, so the 2 mV of the fix holds only at ff_hot, where the leakage is largest.
    * - R7
      - Floating test and preset pins leave the decode unknown, can park the part in preset, and draw 4 to
        7 uA of crossover current each.
@@ -82,10 +86,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        ff_hot.
      - low
      - Measured, and the precharge is stated in the datasheet.
-     - ``testpin`` starts with tp at 0 V, prints ``error_mv`` for the first read and ``entry_mv``, the
-       hold's change across the entry: -9.9 mV at tt and -38.6 mV at ff_hot from 0.8 V, far above the
-       estimate. No row holds it yet and it stands in ``signoff/pending``. The datasheet is not written
-       yet.
+     - ``testpin`` starts with tp at 0 V and prints ``entry_mv``, the hold's change across the entry
+       (see R12). The datasheet is not written yet.
    * - R10
      - Every bench read the amplitude as peak to peak, so the hold never went above 0.75 V.
      - high
@@ -95,72 +97,89 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - Thin-oxide gate tunnelling of the comparator's sense device and the buffer's input device takes the
        droop to 7.6 mV at ff_hot.
      - high
-     - Every lv gate on the hold node in weak inversion, or the node sensed another way. Not done yet.
-     - ``droop`` prints each contributor at 70 C: sense gate 21.9 pA and buffer gate 47.3 pA at ff_hot,
-       ``droop_mv`` 7.57. Row droop stands in ``signoff/pending``.
+     - The sense device is 30 um by 1 um in weak inversion, and the buffer's input device 140 um by 5 um
+       in weak inversion.
+     - ``droop`` prints each block's current into the hold at 70 C (zero-volt sources at the sense port,
+       the core's hold port and the buffer's input): at ff_hot after a 300 mV acquisition the sense gate
+       draws 1.6 pA, the buffer's gate 5.3 pA and the total is 5.1 pA. Row droop: 2.04, 1.72 and 3.80 mV.
    * - R12 (C1)
      - Entering test read with tp at 0 V pulls out and g down and the hold loses charge, while the test_pin
        row compares tp with the hold after the loss.
      - high
-     - A circuit that leaves the hold untouched for tp from 0 to 0.9 V. Not done yet.
-     - ``testpin`` prints ``entry_mv``: -9.9 mV at tt, -1.3 mV at ss_cold, -38.6 mV at ff_hot from 0.8 V.
-       Listed as test_read_entry in ``signoff/pending``.
+     - S1's PMOS has its n-well on the hold node, so only its guard-side junction sees g and it is reverse
+       biased. The well's own junction to the substrate is not in the kit's MOS model; estimated by hand
+       in the design notes, where the kit's diode models give two answers several decades apart.
+     - ``testpin`` prints ``entry_mv`` with tp at 0 V and at 0.9 V, from just before test rises to 60 us
+       after: 0.06 mV at worst over the corners (own row test_read_entry, within ±0.5 mV), and the
+       test_pin row compares tp with the hold at the same instant. The planted fault s1_well_on_guard
+       puts the well back on g and the row catches it (-3.3 mV at ff_hot).
    * - R13 (C2)
      - The first 100 kHz peak, and a reset released at a crest of a running sine, overshoot and the overshoot
        is held.
      - medium
-     - A copy of a quarter of the charge current is fed into the comparator's load diode, so the charge
-       current falls off before the hold reaches vin. The 3 mV target is not met at every corner yet.
-     - ``function`` adds the reset released at a crest and prints its ``error_mv``: +6.1, +0.3 and +8.8 mV at
-       tt, ss_cold and ff_hot (35.1 mV at tt without the copy). Rows function_typical and function.
+     - A quarter copy of the charge current feeds the comparator's load diode, so the charge current falls
+       off before the hold reaches vin, with the Miller capacitor and the copy sized together.
+     - ``function`` prints ``error_mv`` for the 100 kHz burst and for the reset released at a crest: at most
+       +0.02 mV at 100 kHz, and +7.8, +4.4 and +1.4 mV at the crest at tt, ss_cold and ff_hot with the core
+       extracted (-1.0, -1.7 and +2.3 mV with its schematic). Rows function_typical and function.
    * - R14 (C3)
      - The buffer's random offset breaks the 2 mV test-pin limit at 3 sigma while test_pin runs without
        mismatch.
      - medium
-     - Larger buffer devices. Not done yet.
-     - None yet. The bufferoffset testbench and its row are not built.
+     - Input pair of 700 um2 a device, mirrors of 500 um2 a device in weak inversion, 1:1 mirrors.
+     - ``bufferoffset``, own row buffer_offset with 30 samples at each corner judged as mean ± 3 sigma:
+       -1.16 to 1.31 mV at worst, within ±1.8 mV (sigma 0.37 mV).
    * - R15
      - Charge loop phase margin 37.5 degrees at ss_cold at 1.9 uA.
      - medium
-     - The charge-current copy of R13 also closes a local loop round the comparator's second stage.
-     - ``chargeloop``: 71.8, 78.6 and 60.1 degrees at tt, ss_cold and ff_hot up to 1.9 uA (row charge_loop).
-       The source's full current is not stepped yet (R22).
+     - The charge-current copy of R13 closes a local loop round the comparator, and the hold clamp has no
+       path from the mirror node into first, which removed a latched state at high charge current.
+     - ``chargeloop`` up to 95% of the source's full current at every corner: 65.9, 72.1 and 53.9 degrees
+       at worst, core extracted (row charge_loop, and the same row of signoff/core.toml).
    * - R16
      - Buffer gain 43 dB at ss_cold near 0.9 V.
      - low
-     - Gain of at least 60 dB over 0.6 to 0.9 V. Not done yet.
-     - ``loop`` prints the DC loop gain at 0.6, 0.75 and 0.9 V: 59.4, 57.4 and 43.4 dB at ss_cold, 56.8 dB at
-       tt at 0.9 V.
+     - Self-cascode output stacks with a 400 um by 1.5 um bottom device.
+     - ``loop`` prints the DC loop gain at 0.6, 0.75 and 0.9 V: 62.0 dB at worst at ss_cold, 69.3 dB at
+       ff_hot. At the hot crossings with a 1.08 V supply it falls to 52 dB at 0.9 V (doc/crossings.rst),
+       with the held error and test-pin rows still met there.
    * - R17
      - g jumps by 135 mV for a few ns at each reset edge.
      - low
-     - None at tt.
-     - None yet. The crossing runs are not done.
+     - None.
+     - The function testbench's ``reset_mv`` at the crossings stays under 0.7 mV (doc/crossings.rst). The
+       jump on g itself was not measured again.
    * - R18
      - While holding, the sense device's drain is pulled down and the device sits in triode with an inverted
        channel.
      - high
-     - Keep the sense device's Vds at least 0.1 V while holding. Not done yet.
-     - ``droop`` prints ``sense_vgs_v`` and ``sense_vds_v`` at 70 C: Vds 0.06 V at tt, 0.02 V at ss_cold and
-       0.19 V at ff_hot with the hold near 0.9 V.
+     - An NMOS follower from vdd, driven by the comparator's output, holds first a Vgs below vdd while the
+       output is high.
+     - ``droop`` prints ``sense_vgs_v`` and ``sense_vds_v`` at 70 C after a 300 mV acquisition: Vds 0.10 V
+       at tt and 0.21 V at ff_hot, but 0.02 V at ss_cold, where 1.08 V leaves no room above a 0.9 V hold.
+       The sense gate still draws only 6.1 pA there.
    * - R19
      - No value of S5 serves while S3 ties g to out in test read.
      - high
-     - The hold's change across the entry is the requirement. Not done yet.
-     - ``testpin`` prints ``entry_mv`` (see R12). No row holds it yet.
+     - S1's well on the hold node (R12), so the entry no longer depends on S5.
+     - ``testpin``, own row test_read_entry (see R12).
    * - R20
      - The test-pin budget left nothing for S5 and the read, and five samples cannot show 3 sigma.
      - medium
-     - Buffer offset under 0.3 mV plus 3 x 0.45 mV, judged by a 30-sample bench. Not done yet.
-     - None yet. The bufferoffset testbench and its row are not built.
+     - Buffer offset under 0.3 mV plus 3 x 0.45 mV, judged by a 30-sample bench.
+     - ``bufferoffset`` (see R14). The tester's 100 MOhm across the follower's output resistance moves tp
+       by about -0.5 mV, and test_pin reads -0.55 mV at worst.
    * - R21
      - An input pair sized for the offset draws 8 to 15 pA, and weak-inversion headroom at ss_cold is short.
      - medium
-     - Droop target of 25 pA, PMOS loads in weak inversion. Not done yet.
-     - ``droop`` contributors and the ``loop`` gain at 0.9 V at ss_cold, as in R11 and R16.
+     - Input pair with W/L of 28 and its drain near the gate at 0.9 V, PMOS loads in weak inversion.
+     - ``droop``: the buffer's gate draws 5.3 pA at 0.9 V at ff_hot but pushes 32 pA into a hold at 0.65 V,
+       where its drain sits 0.54 V above the gate. ``loop`` gain at 0.9 V at ss_cold: 62.0 dB.
    * - R22
      - A held overshoot decays only by droop, settling was taken against out at 1 ms, and chargeloop stopped at
        1.9 uA.
      - medium
-     - Settling against a second instance, chargeloop up to the full current. Not done yet.
-     - ``step100k`` still settles against out at 1 ms (603 to 713 us, row settling in ``signoff/pending``).
+     - Settling against a second detector fed 300 mV from reset in the same deck; chargeloop up to 95% of
+       the full current it measures.
+     - ``step100k``: 7.7, 7.4 and 7.7 us at tt, ss_cold and ff_hot (row settling). ``chargeloop`` prints
+       ``full_charge_ua``: 3.38, 3.45 and 3.51 uA.

@@ -1,8 +1,10 @@
 """Settling time of the buffered hold after an amplitude step.
 
-Reads out.dat (time and v(out), as ngspice wrdata writes them) and step.txt
-from $SIGNOFF_DIR and prints settle_us, the time from the step after which
-out stays within the band of its final value.
+Reads out.dat and step.txt from $SIGNOFF_DIR. out.dat holds v(out) and
+v(outref) as ngspice wrdata writes two vectors (time, out, time, reference on
+each line), where the reference is a second detector fed the final amplitude
+from reset. Prints settle_us, the time from the step after which out stays
+within the band of the reference at the same instant.
 """
 
 import argparse
@@ -10,25 +12,29 @@ import os
 import sys
 
 
-def read_waveform(path):
-    times, values = [], []
+def read_waveforms(path):
+    times, values, references = [], [], []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) < 2:
-                raise ValueError(f"{path}:{number}: expected time and value")
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: expected time, out, time and reference")
             try:
-                times.append(float(fields[0]))
-                values.append(float(fields[1]))
+                time, value, time_again, reference = (float(field) for field in fields)
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if time_again != time:
+                raise ValueError(f"{path}:{number}: the two time columns differ")
+            times.append(time)
+            values.append(value)
+            references.append(reference)
     if len(times) < 2:
         raise ValueError(f"{path}: fewer than two samples")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ValueError(f"{path}: time does not increase")
-    return times, values
+    return times, values, references
 
 
 def read_step(path):
@@ -40,14 +46,13 @@ def read_step(path):
     raise ValueError(f"{path}: no step_us line")
 
 
-def settling_time(times, values, step, band):
-    """Time after the step from which every sample lies within band of the last one."""
+def settling_time(times, values, references, step, band):
+    """Time after the step from which every sample lies within band of the reference."""
     if not times[0] <= step < times[-1]:
         raise ValueError(f"step at {step} s lies outside the record {times[0]} to {times[-1]} s")
-    final = values[-1]
     last_outside = step
-    for time, value in zip(times, values):
-        if time >= step and abs(value - final) > band:
+    for time, value, reference in zip(times, values, references):
+        if time >= step and abs(value - reference) > band:
             last_outside = time
     return last_outside - step
 
@@ -59,9 +64,10 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("settling: SIGNOFF_DIR is not set")
-    times, values = read_waveform(os.path.join(folder, "out.dat"))
+    times, values, references = read_waveforms(os.path.join(folder, "out.dat"))
     step = read_step(os.path.join(folder, "step.txt"))
-    print(f"settle_us = {1e6 * settling_time(times, values, step, arguments.band_mv / 1000):.3f}")
+    settle = settling_time(times, values, references, step, arguments.band_mv / 1000)
+    print(f"settle_us = {1e6 * settle:.3f}")
 
 
 if __name__ == "__main__":

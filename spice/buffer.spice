@@ -2,46 +2,46 @@
 
 .subckt buffer vdd vss inp inn out nbias
 
-* tail, 1 uA, one long device so the pair keeps its headroom at 0.6 V in
-xtail tail nbias vss vss sg13_lv_nmos w=2u l=4u
+* tail, three copies of the 1u/4u bias device at 0.5 uA each
+xtail1 tail nbias vss vss sg13_lv_nmos w=1u l=4u
+xtail2 tail nbias vss vss sg13_lv_nmos w=1u l=4u
+xtail3 tail nbias vss vss sg13_lv_nmos w=1u l=4u
 
-* input pair, 36 um2 each for matching; w/l 1/4 keeps vgs near 0.4 V so the
-* drains stay out of triode at 0.9 V in on a 1.08 V supply
-xin1 up inp tail vss sg13_lv_nmos w=3u l=12u
-xin2 down inn tail vss sg13_lv_nmos w=3u l=12u
+* input pair, 700 um2 each for about 0.2 mV sigma across the pair
+* w/l 28 keeps the gate in weak inversion, which holds the tunnelling from inp to about
+* 6 pA at 0.9 V when fast and hot. The fingers stay at 10 um because wider lv fingers
+* run at a lower vgs and would leave the drains too close to the tail at 1.08 V
+xin1 up inp tail vss sg13_lv_nmos w=140u l=5u ng=14
+xin2 down inn tail vss sg13_lv_nmos w=140u l=5u ng=14
 
-* pmos mirrors, 1:2, each device a self-cascode pair on one gate
-* top 8u/4u sets the current and the match, bottom 16u/1u lifts the output
-* resistance with under 0.1 V of extra headroom; the diodes carry the same
-* pair so both sides of each mirror see the same inner drain voltage
-xup1 up_inner up vdd vdd sg13_lv_pmos w=8u l=4u
-xup2 up up up_inner vdd sg13_lv_pmos w=16u l=1u
-xdown1 down_inner down vdd vdd sg13_lv_pmos w=8u l=4u
-xdown2 down down down_inner vdd sg13_lv_pmos w=16u l=1u
+* pmos loads, plain diodes
+* w/l 80 holds vsg near 0.34 V at ss_cold, so the input drains sit 75 mV above the tail
+* at 0.9 V in. 500 um2 each, since in weak inversion their offset refers to the input
+* about one for one
+xup up up vdd vdd sg13_lv_pmos w=200u l=2.5u ng=20
+xdown down down vdd vdd sg13_lv_pmos w=200u l=2.5u ng=20
 
-* source side, two units of the up diode
-xsource1 source_inner up vdd vdd sg13_lv_pmos w=8u l=4u
-xsource2 source_inner up vdd vdd sg13_lv_pmos w=8u l=4u
-xsource3 out up source_inner vdd sg13_lv_pmos w=16u l=1u
-xsource4 out up source_inner vdd sg13_lv_pmos w=16u l=1u
+* output mirrors, 1:1, each a self-cascode on the diode gate
+* the top copies the diode, and the wide bottom holds its drain about 35 mV below vdd.
+* The stack then still saturates in the 0.18 V left at 0.9 V out, with several times the
+* output resistance of one device, and delivers about three quarters of the diode current
+xsource1 source_inner up vdd vdd sg13_lv_pmos w=200u l=2.5u ng=20
+xsource2 out up source_inner vdd sg13_lv_pmos w=400u l=1.5u ng=40
+xturn1 turn_inner down vdd vdd sg13_lv_pmos w=200u l=2.5u ng=20
+xturn2 turn down turn_inner vdd sg13_lv_pmos w=400u l=1.5u ng=40
 
-* turn-round side, two units of the down diode
-xturn1 turn_inner down vdd vdd sg13_lv_pmos w=8u l=4u
-xturn2 turn_inner down vdd vdd sg13_lv_pmos w=8u l=4u
-xturn3 turn down turn_inner vdd sg13_lv_pmos w=16u l=1u
-xturn4 turn down turn_inner vdd sg13_lv_pmos w=16u l=1u
-
-* nmos turn-round, 1:1 at 1 uA, 64 um2 each for matching
-* the stacked diodes put turn near the middle of the output range, so the
-* turn-round pmos sees about the drain voltage of the source pmos; the
-* narrow cascode sets that level and holds sink_inner equal to sink
+* nmos turn-round, cascoded 1:1
+* the long bottom devices run in moderate inversion, where their offset refers to the
+* input at about a third. The narrow cascode diode puts turn between 0.67 and 0.83 V
+* over the corners, near the middle of the output range
 xsink1 turn turn sink vss sg13_lv_nmos w=1u l=8u
-xsink2 sink sink vss vss sg13_lv_nmos w=4u l=16u
+xsink2 sink sink vss vss sg13_lv_nmos w=4u l=32u
 xsink3 out turn sink_inner vss sg13_lv_nmos w=1u l=8u
-xsink4 sink_inner sink vss vss sg13_lv_nmos w=4u l=16u
+xsink4 sink_inner sink vss vss sg13_lv_nmos w=4u l=32u
 
-* compensation, about 4.5 pF on out; brings the unity-gain frequency down to
-* about 0.35 MHz, well below the mirror poles of the large matched devices
-xcomp out vss cap_cmim w=55u l=55u
+* compensation, about 17 pF on out
+* the large matched mirrors put their poles only a few times above the unity-gain
+* frequency, and the load holds that frequency near 0.15 MHz
+xcomp out vss cap_cmim w=106u l=106u
 
 .ends buffer

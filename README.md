@@ -13,37 +13,61 @@ and charge device act as a transconductor and the charge current falls off befor
   iref --> bias --> every block        rst test preset --> control --> S1..S5
 ```
 
-The first cut of every block is in transistors under spice/. The figures below are schematic, made by
-`signoff sim signoff/itapek.toml BENCH --corner C` on this revision, with nominal devices except peak_error,
-which runs 5 fixed-seed mismatch samples at each corner. The droop row runs at 70 C at every corner. Rows not met
-or not built yet stand in signoff/pending.
+Every block is in transistors under spice/, and the core (comparator, charge-current source, charge device,
+replica with its cascode and mirror, lockout and S1) is drawn by layout/core.py from the kit's PCells. The
+figures below were made by `signoff run signoff/itapek.toml` on this revision, with the core extracted from
+its drawing and bias, buffer, switches and control simulated from their netlists. Every row runs nominal
+devices except peak_error (5 fixed-seed mismatch samples at each corner) and buffer_offset (30 samples at each
+corner, judged as mean and 3 sigma). The droop row runs at 70 C at every corner. Rows not met or not built yet
+stand in signoff/pending.
 
 | row (bench) | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| function, worst error (function, mV) | 6.06 | -8.61 | 8.81 | within ±15 |
-| peak_error, worst of 5 samples (peak10k, mV) | -4.79 | -6.06 | -4.59 | within ±15 |
-| inl (peak10k, mV) | 0.25 | 0.12 | 0.19 | 3 or less |
-| droop at 70 C (droop, mV) | 3.89 | 2.91 | 7.57, not met | 5 or less |
-| settling (step100k, us) | 603, not met | 713, not met | 663, not met | 200 or less |
-| phase_margin, buffer (loop, deg) | 70.9 | 72.7 | 69.3 | 55 or more |
-| charge_loop, worst (chargeloop, deg) | 71.8 | 78.6 | 60.1 | 45 or more |
-| test_pin, worst (testpin, mV) | -0.65 | -0.58 | -0.75 | within ±2 |
-| supply_current (supply, uA) | 7.17 | | | 8 or less |
-| peak_error_1k, stretch (peak1k, mV) | -2.14 | -3.44 | -3.14 | within ±15 |
+| function, worst of three errors (function, mV) | 7.79 | 4.44 | 1.44 | within ±15 |
+| peak_error, worst of 5 samples (peak10k, mV) | -4.19 | -4.58 | -4.32 | within ±15 |
+| inl (peak10k, mV) | 0.05 | 0.29 | 0.01 | 3 or less |
+| droop at 70 C, worst of two holds (droop, mV) | 2.04 | 1.72 | 3.80 | 5 or less |
+| settling (step100k, us) | 7.67 | 7.42 | 7.67 | 200 or less |
+| phase_margin, buffer, worst level (loop, deg) | 68.7 | 70.8 | 66.2 | 55 or more |
+| charge_loop, worst of five currents (chargeloop, deg) | 65.9 | 72.1 | 53.9 | 45 or more |
+| test_pin, worst (testpin, mV) | -0.49 | -0.49 | -0.55 | within ±2 |
+| supply_current (supply, uA) | 6.86 | | | 8 or less |
+| peak_error_1k, stretch (peak1k, mV) | -2.57 | -3.19 | 8.01 | within ±15 |
+| buffer_offset, own row, mean ± 3 sigma of 30 (bufferoffset, mV) | -1.12 to 1.26 | -1.15 to 1.31 | -1.16 to 1.29 | within ±1.8 |
+| test_read_entry, own row (testpin, mV) | -0.04 | -0.02 | 0.06 | within ±0.5 |
 
-The test_pin row compares tp with the hold after the test-read entry. Entering test read with tp at 0 V moves
-the hold itself by -9.9 mV at tt and -38.6 mV at ff_hot (testpin, entry_mv), which is listed in signoff/pending.
+The function testbench's three errors are -3.08, -1.15 and +7.79 mV at tt, -3.86, -1.17 and +4.44 mV at ss_cold
+and +0.02, +0.72 and +1.44 mV at ff_hot (300 mV at 100 kHz, 50 mV at 10 kHz after a reset, and a reset
+released at a crest of a running 300 mV sine). The first 100 kHz peak therefore never overshoots by more than
+0.02 mV, and it comes out 3.1 and 3.9 mV low at tt and ss_cold.
+The crest release reads +7.8 mV at tt with the core extracted against -1.0 mV with its schematic, which is more
+than the 1 mV that the error budget gives the dynamic error, though within the row. The droop's worst case at
+ff_hot is the 50 mV hold, where the buffer's input gate pushes 32 pA into the hold and the hold rises. The
+same current lifts the 50 mV reading of peak1k to +8.0 mV at ff_hot, where the hold waits for 1 kHz peaks.
+`signoff run signoff/core.toml` passes DRC, LVS and the charge_loop row on the core alone (SIGNOFF PASS core,
+6389 um2); its extracted charge-loop margins are the ones in the table.
 
-`bash .ci/run` took 296 s in a clean clone on 8 cores with an empty HOME, of which `make test` (pytest, the whole
-`signoff run` with its planted fault, SIGNOFF OPEN) took 286 s. The slowest testbench on its own is step100k,
-174 to 177 s a corner by `signoff sim`, while eight runs shared the eight cores.
+`make montecarlo` runs peak10k at tt with 50 fixed-seed mismatch samples on the extracted core. On this
+revision 49 samples ran, and the largest error per sample had a mean magnitude of 2.10 mV, a sigma of
+1.08 mV and a mean plus 3 sigma of 5.34 mV. Sample 28 stopped with a time step too small at the reset edge
+(20 us, in the bias network) and gave no figure, so the make target exits with an error. `make crossings`
+runs each block's shortest testbench at five crossings of supply, temperature and passives beyond the three
+corners; doc/crossings.rst has the table, where every row holds and the buffer's gain at 0.9 V falls to 52 dB
+at a hot 1.08 V supply.
+
+CI_TIME_PLACEHOLDER
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | the function testbench at tt through `signoff sim`, printing the held peak and its error |
-| `make test` | pytest on the project's measurements, `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make test` | pytest on the project's measurements, the core's layout, `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make layout` | build/gds/core.gds from layout/core.py (no GDS is committed) |
+| `make plot` | doc/core_layout.png from that GDS |
+| `make montecarlo` | peak10k at tt with 50 mismatch samples, then the spread of the worst error per sample (outside CI) |
+| `make crossings` | each block's shortest testbench at the five crossings of signoff/crossings/ (outside CI) |
 
-The project needs the sign-off command `signoff`, ngspice and the IHP SG13G2 kit under PDK_ROOT. Only a run whose
+The project needs the sign-off command `signoff` (with Magic and Netgen for the core's LVS and extraction),
+ngspice, KLayout's Python module and the IHP SG13G2 kit under PDK_ROOT. Only a run whose
 last line is SIGNOFF PASS is signed off.
