@@ -48,8 +48,11 @@ The chargeloop testbench, stepped to 80% and 95% of the source's full current, f
 cut. Its operating points had a second state: with a 2 uA sink at tt the hold sat at 1.06 V against 0.75 V on
 vin with the charge gate at 0.24 V. The quarter copy of the charge current lifted the comparator's mirror node,
 the clamp from the mirror node to first passed the excess into first, and first held the charge device on.
-The revised clamp has no path from the mirror node into first, and the copy's source is on vdd. chargeloop now
-finds 66.9, 72.9 and 55.6 degrees as the worst of its five currents at tt, ss_cold and ff_hot (schematic).
+The revised clamp has no path from the mirror node into first. A second state of the same kind appeared at
+ff_hot in the block decks: at the current limit the source node sagged to 1.02 V, below the mirror node at
+1.04 V, so the copy lost its drain voltage, the charge gate wound down to 0.03 V and the full current read
+10.4 uA. The copy's source and well are now on vdd. chargeloop finds 66.9, 72.9 and 55.6 degrees as the worst of
+its five currents at tt, ss_cold and ff_hot (schematic).
 
 The Miller capacitor, its zero resistor and the copy's width set the overshoot. With the first stage in weak
 inversion a smaller Miller capacitor let the crest release overshoot: 10 um square with 912 um of rhigh gave
@@ -57,8 +60,12 @@ inversion a smaller Miller capacitor let the crest release overshoot: 10 um squa
 and a quarter copy held the crest release to +0.03, -1.07 and +3.27 mV at tt, ss_cold and ff_hot with the
 copy's source on the source node, and to -1.37, -2.30 and +2.02 mV with it on vdd. A copy of a third instead
 of a quarter moved the crest release at ss_cold to -3.4 mV. The first cut's gate clamp (an hv PMOS diode from
-the charge gate to the source node) was dropped: without it the crest release read -1.90, -2.59 and +1.59 mV
-in the same decks.
+the charge gate to the source node) was dropped, because the copy on vdd already stops the gate winding down:
+without it the crest release read -1.90, -2.59 and +1.59 mV in the same decks.
+
+The kit's lv model bends the current of a single wide finger: a PMOS of 40 um by 2 um drawn as one finger
+carried 0.87 uA where 20 um by 2 um carried 4.27 uA at the same bias, so the early block results with wide
+single fingers were void, and every wide device of the comparator is drawn in fingers of 5 um.
 
 In the whole circuit (signoff sim, schematic) the function testbench now reads -0.99, -1.13 and -1.02 mV at tt,
 -2.34, -1.16 and -1.71 mV at ss_cold and +1.08, +0.64 and +2.27 mV at ff_hot (300 mV at 100 kHz, 50 mV at

@@ -55,7 +55,10 @@ runs each block's shortest testbench at five crossings of supply, temperature an
 corners; doc/crossings.rst has the table, where every row holds and the buffer's gain at 0.9 V falls to 52 dB
 at a hot 1.08 V supply.
 
-CI_TIME_PLACEHOLDER
+`bash .ci/run` took 659 s in a clean clone on 8 cores with an empty HOME, of which `make test` (pytest, the
+core's layout, `signoff run` on signoff/core.toml with SIGNOFF PASS core and on signoff/itapek.toml with SIGNOFF
+OPEN, and the planted faults) took 653 s. The slowest testbench is step100k, 280 to 317 s a corner in that run,
+while the other benches shared the eight cores.
 
 ## Commands
 
