@@ -25,7 +25,7 @@ Plain 1:2 PMOS mirrors gave only 47 to 53 dB of open-loop gain at tt, so the mir
 um by 4 um over 16 um by 1 um). Lengthening the mirrors to 8 um instead cost the phase margin (17 degrees).
 Without compensation the margin was 37 to 45 degrees near 1 MHz, and a 4.5 pF cap_cmim on out sets it to 69 to
 76 degrees at about 0.35 MHz. The gain is still under 60 dB at ss_cold near 0.9 V (43 dB), where the output
-PMOS has only 0.18 V across it.
+PMOS has only 0.18 V across it. The second buffer (see Buffer offset and area) reaches 62 dB there.
 
 Comparator and charge path, second cut
 --------------------------------------
@@ -238,3 +238,23 @@ its mismatch. The convergence itself is not mended.
 In the 50-sample run of ``make montecarlo`` (peak10k at tt, core extracted), sample 28 stopped with a time step
 too small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. The other 49 samples
 ran. This convergence failure is not mended either.
+
+Lockout fault no longer caught
+------------------------------
+
+The planted fault that ties the lockout's gate to vdd was caught on the first cut by the crest release of the
+function testbench (+36.1 mV at tt). With the second cut of the comparator the charge device's pull against S1
+and S2 through a reset leaves every held figure near its value: the function testbench read +2.9 mV on the crest
+release with the fault against -1.0 mV without it (tt, schematic), and the reset level at 240 us was the same to
+0.02 mV. No gated figure catches the fault, so it stays in ``signoff/pending`` as a listed miss. A circuit fault
+in the core now patches the drawing script as well as the netlist, because every row simulates the extracted
+core: the fault s1_well_on_guard does so and is caught by the test_read_entry row.
+
+Mismatch spread read from the run logs
+--------------------------------------
+
+In the first 50-sample run the failed sample 28 voided the peak_error row, and ``signoff sim`` then wrote no
+sample values to values.csv, so a spread read from that file had nothing to read. ``scripts/montecarlo.py`` now
+reads the error lines of each sample's run log, prints the spread of the samples that ran, lists the ones that
+gave no figure and exits with an error when any is missing.
+
