@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: function test pytest layout plot signoff montecarlo crossings clean
+.PHONY: function test pytest layout plot signoff montecarlo crossings model-records control-netlist datasheet-plots clean
 
 function:
 	signoff sim signoff/itapek.toml function --corner tt
@@ -38,6 +38,17 @@ montecarlo:
 	-signoff sim signoff/itapek.toml peak10k --corner tt --samples $(MONTECARLO_SAMPLES) --out build/montecarlo
 	$(PYTHON) scripts/montecarlo.py build/montecarlo --corner tt --samples $(MONTECARLO_SAMPLES)
 
+# model records over frequency, amplitude and temperature, and the 3 sigma error from
+# the mismatch run of make montecarlo, outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records:
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/itapek.toml model --corner $$corner --out build/model_records/$$corner || exit 1; \
+	done
+	$(PYTHON) model/records.py build/model_records --corners $(MODEL_CORNERS) \
+		--montecarlo build/montecarlo --samples $(MONTECARLO_SAMPLES)
+
 # each block's shortest bench at the crossings beyond the locked corners, outside CI
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := chargeloop loop bufferoffset testpin supply function
@@ -49,6 +60,17 @@ crossings:
 				--out build/crossings/$$corner/$$bench || exit 1; \
 		done; \
 	done
+
+# the datasheet's curves, from the last make test and make model-records
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --values build/signoff/itapek/spec/values.csv \
+		--records build/model_records --testpin build/signoff/itapek/spec/testpin/tt \
+		--spiceinit build/signoff/itapek/spice --out doc
+
+# the control logic's transistor netlist, written again from a fresh flow run
+control-netlist:
+	$(PYTHON) flow/run.py --keep build/flow
+	$(PYTHON) scripts/control_netlist.py build/flow/6_final.v spice/control.spice
 
 clean:
 	rm -rf build

@@ -258,3 +258,31 @@ sample values to values.csv, so a spread read from that file had nothing to read
 reads the error lines of each sample's run log, prints the spread of the samples that ran, lists the ones that
 gave no figure and exits with an error when any is missing.
 
+
+Model against the transistors
+-----------------------------
+
+The model in ``model/`` sums the comparator's trip, the turn-on drive of the charge device over the comparator's
+gain, the charge loop's dynamic error, the injection as the comparator turns the charge device off, the droop
+over the read, the buffer's error and a noise bias. The dynamic term integrates the loop equation with the
+static charge current against the input difference, taken from a DC sweep of the core, and a lag set from the
+phase margin of the broken loop at each current. The DC sweep shows the loop as a transconductor of about
+66 uS above a trip of 1.6 to 2.4 mV (tt, hold 0.65 to 0.9 V, core extracted), because the quarter copy of the
+charge current in the comparator's load diode sets the current against the input difference.
+
+At 200 mV and 10 kHz the model reads 0.58, 0.59 and 0.85 mV below the whole circuit at tt, ss_cold and ff_hot
+(``make model-records`` on this revision: model -2.00, -1.97 and -1.97 mV, transistors -1.42, -1.38 and
+-1.12 mV). The offset has the same sign at every corner and is not explained. The injection term is not its
+cause: the hold step as vin falls 100 mV is -0.24 mV at tt whether the fall takes 100 ns or 20 us, so it is
+charge moved by the input pair's switching and not a coupled edge.
+
+Circuit fault for the model
+---------------------------
+
+The first choice of a circuit fault that moves a figure of the model, the comparator's loads drawn at 0.5 um
+in place of 2 um, moved the comparator's trip from about 2 mV to 0.3 to 0.6 mV and left its gain at 63 to
+69 dB (comparator DC sweep at tt and ff_hot, schematic and drawing both patched). No row of the
+specification moves out of its limit with it, so it cannot be caught and was not kept. The planted fault is
+instead a finger dropped from one output mirror of the buffer, which moves the model's buffer term from
+-0.01 to -2.60 mV at tt (the transistors move from -1.42 to -4.01 mV, and the model still agrees to -0.58 mV)
+and is caught by the buffer_offset row at every corner, with a mean offset near -2.5 mV.

@@ -1,0 +1,28 @@
+* core: input-referred noise of the charge path at a small charge current
+
+xbias vdd 0 iref nbias ncasc pbias pcasc bias
+xcore vdd 0 vin sense hold g nbias pbias pcasc s1 s1b core
+xchold1 hold 0 cap_cmim w=57.7u l=57.7u
+xchold2 hold 0 cap_cmim w=57.7u l=57.7u
+
+vdd vdd 0 {vdd}
+iiref vdd iref 0.5u
+rirefleak iref 0 1g
+vvin vin 0 dc 0.8 ac 1
+vg g 0 0.8
+vs1 s1 0 0
+vs1b s1b 0 {vdd}
+
+* the loop is closed for the operating point and open above a few hertz
+lbreak hold sense 1g
+csense sense 0 1
+isink hold 0 0.1u
+
+* the default solver, since klu breaks .noise
+.control
+noise v(hold) vvin dec 20 100 100meg
+setplot noise1
+wrdata input_noise inoise_spectrum
+.endc
+
+.end
