@@ -17,8 +17,11 @@ pytest:
 
 layout: build/gds/core.gds
 
+# the kit's PCell library writes and deletes a fixed file name in the temporary folder,
+# so concurrent builds (the planted faults) each get a folder of their own
 build/gds/core.gds: layout/core.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py $@
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py $@
 
 # the layout picture in doc/, written from the GDS and committed
 plot: build/gds/core.gds

@@ -54,6 +54,10 @@ rtest testsrc test 1k
 rpreset presetsrc preset 1k
 cadc out 0 2p
 
+* the run starts in reset, with the switch lines near their reset levels for the operating point
+.nodeset v(xdut.s1)={vdd} v(xdut.s1b)=0 v(xdut.s2)={vdd} v(xdut.s2b)=0 v(xdut.s3)=0 v(xdut.s3b)={vdd}
+.nodeset v(xdut.s4)=0 v(xdut.s4b)={vdd} v(xdut.s5)=0 v(xdut.s5b)={vdd}
+
 * three periods at 10 kHz for each amplitude, then vin rests at the common mode
 .param f=10k t1=25u a1=0.3 t2=1385u a2=0.05
 bsig sig 0 v = 0.6

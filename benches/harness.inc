@@ -23,3 +23,9 @@ rpreset presetsrc preset 1k
 
 * adc load
 cadc out 0 2p
+
+* every run starts in reset. The interlock loops of the control logic can leave the
+* operating point without a solution in gmin stepping, so the switch lines start near
+* their reset levels
+.nodeset v(xdut.s1)={vdd} v(xdut.s1b)=0 v(xdut.s2)={vdd} v(xdut.s2b)=0 v(xdut.s3)=0 v(xdut.s3b)={vdd}
+.nodeset v(xdut.s4)=0 v(xdut.s4b)={vdd} v(xdut.s5)=0 v(xdut.s5b)={vdd}

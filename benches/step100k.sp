@@ -18,6 +18,8 @@ rsigref sigref vinref 10k
 iirefref vdd irefref 0.5u
 rirefrefleak irefref 0 1g
 rtestref testref 0 1k
+.nodeset v(xref.s1)={vdd} v(xref.s1b)=0 v(xref.s2)={vdd} v(xref.s2b)=0 v(xref.s3)=0 v(xref.s3b)={vdd}
+.nodeset v(xref.s4)=0 v(xref.s4b)={vdd} v(xref.s5)=0 v(xref.s5b)={vdd}
 rpresetref presetref 0 1k
 cadcref outref 0 2p
 rtpref tpref 0 100meg
