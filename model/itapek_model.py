@@ -158,6 +158,17 @@ def noise_bias(sigma, bandwidth, amplitude, frequency, periods):
     return sigma * math.sqrt(2 * math.log(samples))
 
 
+def droop(leakage, frequency, periods, capacitance):
+    """Change of the hold from its leakage up to the read, half a period after the last crest.
+
+    A current out of the hold is made good at every crest, so it acts over the read only. A
+    current into the hold can never be undone by the detector, so it acts from the first crest.
+    """
+    if leakage < 0:
+        return leakage * 0.5 / frequency / capacitance
+    return leakage * (periods - 0.5) / frequency / capacitance
+
+
 def error_terms(parameters, amplitude, frequency, periods=3, temperature=None):
     """Held error at out against the input's crest, term by term, in volts."""
     if temperature is None:
@@ -176,8 +187,7 @@ def error_terms(parameters, amplitude, frequency, periods=3, temperature=None):
     terms["dynamic"] = highest - (level - static)
 
     terms["injection"] = parameters.injection
-    read_time = 0.5 / frequency
-    terms["droop"] = parameters.leakage(level, temperature) * read_time / parameters.hold_capacitance
+    terms["droop"] = droop(parameters.leakage(level, temperature), frequency, periods, parameters.hold_capacitance)
     terms["buffer"] = float(np.interp(level, parameters.buffer_level, parameters.buffer_error))
 
     sigma, bandwidth = noise_sigma(parameters, level, frequency)

@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import blocks  # noqa: E402
 import records  # noqa: E402
-from itapek_model import CoreCurve, LoopPoint, ModelError, Parameters, error_terms, noise_bias  # noqa: E402
+from itapek_model import CoreCurve, LoopPoint, ModelError, Parameters, droop, error_terms, noise_bias  # noqa: E402
 
 
 def linear_curve(level, trip, transconductance):
@@ -47,6 +47,14 @@ def test_static_terms_known_answer():
     # 4 pA for half a period of 10 kHz on 10 pF
     assert terms["droop"] == pytest.approx(-4e-12 * 50e-6 / 10e-12, rel=1e-9)
     assert terms["total"] == pytest.approx(sum(value for key, value in terms.items() if key != "total"))
+
+
+def test_droop_counts_a_current_into_the_hold_from_the_first_crest():
+    # 3 periods at 10 kHz: out of the hold over the 50 us read, into it over 250 us
+    assert droop(-4e-12, 10e3, 3, 10e-12) == pytest.approx(-4e-12 * 50e-6 / 10e-12)
+    assert droop(4e-12, 10e3, 3, 10e-12) == pytest.approx(4e-12 * 250e-6 / 10e-12)
+    terms = error_terms(parameters(leakage=32e-12), 0.05, 1e3)
+    assert terms["droop"] == pytest.approx(32e-12 * 2.5e-3 / 10e-12)
 
 
 def test_dynamic_term_follows_a_first_order_loop():
