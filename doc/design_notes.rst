@@ -270,9 +270,8 @@ phase margin of the broken loop at each current. The DC sweep shows the loop as 
 66 uS above a trip of 1.6 to 2.4 mV (tt, hold 0.65 to 0.9 V, core extracted), because the quarter copy of the
 charge current in the comparator's load diode sets the current against the input difference.
 
-At 200 mV and 10 kHz the model reads 0.58, 0.59 and 0.85 mV below the whole circuit at tt, ss_cold and ff_hot
-(``make model-records`` on this revision: model -2.00, -1.97 and -1.97 mV, transistors -1.42, -1.38 and
--1.12 mV). The offset has the same sign at every corner and is not explained. The injection term is not its
+At 200 mV and 10 kHz the model reads 0.58, 0.59 and 0.73 mV below the whole circuit at tt, ss_cold and ff_hot
+(``make test`` on commit a85f12c: model -2.00, -1.97 and -1.85 mV, transistors -1.42, -1.38 and -1.12 mV). The offset has the same sign at every corner and is not explained. The injection term is not its
 cause: the hold step as vin falls 100 mV is -0.24 mV at tt whether the fall takes 100 ns or 20 us, so it is
 charge moved by the input pair's switching and not a coupled edge.
 
@@ -286,3 +285,71 @@ specification moves out of its limit with it, so it cannot be caught and was not
 instead a finger dropped from one output mirror of the buffer, which moves the model's buffer term from
 -0.01 to -2.60 mV at tt (the transistors move from -1.42 to -4.01 mV, and the model still agrees to -0.58 mV)
 and is caught by the buffer_offset row at every corner, with a mean offset near -2.5 mV.
+
+Interlocks folded by synthesis
+------------------------------
+
+The first RTL of the control logic wrote each interlock as a term of its switch's equation (s3 waited for
+``~s1``, and so on). Every such term is redundant in the steady state, so synthesis removed them all: s1
+became ``select`` and s3 ``~select``. Gate-level copies with seeded cell delays showed 497 overlaps (Yosys
+``read_verilog``) and 441 (``read_slang``), and in a transient of the stock flow's netlist alone both gates of a
+forbidden pair reached 1.18 V together at tt. The switch drivers and the detectors of each switch's state are
+now modules of their own, kept through synthesis, so the interlocks read the driven outputs and synthesis
+cannot see through them. ``read_slang`` elaborates the design into one module and drops the hierarchy (542
+failures in the logic testbench), so the flow and the testbench read the RTL with ``read_verilog -sv``.
+
+The first RTL also derived each complement from its switch (``s1b = ~s1``), so an interlock released as soon as
+the NMOS half of a switch opened while its PMOS half still conducted. The state detectors read both outputs:
+a switch counts as open only when both of its gates are off.
+
+S4 pulse at the end of reset
+----------------------------
+
+With S4 decoded as ``~rst`` and S1 closed, S4 closed for a moment when reset released, before S1 opened. The
+testbench saw it as 12 glitches on s4 in gate-level copies of the flow's netlist (delay seeds 1 and 8). S4 now
+decodes preset itself, so it cannot close on the way out of reset.
+
+Hand-written control netlist
+----------------------------
+
+The hand-written transistor netlist of the first cut showed 4 overlaps of S4 and S5 in gate-level copies with
+seeded delays (seed 1, reset to test read with rst falling as test rises) and 24 glitches of S4. It is replaced
+by the netlist that ``scripts/control_netlist.py`` writes from the flow's routed netlist, which shows none.
+
+Loops in the timing analysis
+----------------------------
+
+OpenSTA breaks every combinational loop where its search first meets it, whether or not the SDC already
+disables an arc of that loop. In the first routed runs of the kept-module RTL it broke the loops on decode
+paths (rst to s3 through a gate that synthesis had shared between rst and the state of S2, and rst to s4
+through a gate shared with the state of S2 again), which would have left those paths untimed. The final
+analysis in ``flow/run.py`` therefore opens every loop at the inputs of the state detectors before the timing
+graph is built, and fails if OpenSTA still finds a loop. The flow's own repair runs with OpenSTA's cuts, so
+only the final analysis is judged.
+
+The flow's stock utilisation setting left the power grid without room for its straps (PDN-0185), so the die and
+core areas are fixed. An input transition of 3.0 ns for the tester's 5 ns edges ran past the end of the cells'
+tables, so the inputs have 2.5 ns. Port buffers sat outside the interlock loops, so a switch could start to
+close before the port it waited on had opened (up to 0.18 V on both gates of a forbidden pair in a transient at
+tt); the flow inserts none.
+
+Operating point with the generated control netlist
+--------------------------------------------------
+
+With the generated control netlist the first full run lost two operating points: peak10k at ss_cold sample 4
+and testpin at tt with the planted fault s1_well_on_guard stopped with a time step too small in the transient
+operating point, after gmin and source stepping had failed. The interlock loops have more than one solution
+for the solver while the supply ramps in gmin stepping. Every whole-circuit testbench starts in reset, so it
+now gives the switch lines their reset levels as ``.nodeset``, and both runs then found their operating point
+in gmin stepping. The same run also lost the build of the planted fault lockout_undriven: the kit's PCell
+library writes and deletes one fixed file in the temporary folder, and four fault builds ran at once, so each
+layout build now has a temporary folder of its own.
+
+Leakage into the hold in the model
+----------------------------------
+
+The first model counted the hold's leakage over the read only, half a period after the last crest. At ff_hot
+the hold's net current flows into the node (the buffer's input gate), and the detector cannot undo a rise, so
+the current acts from the first crest to the read. The first model gave +0.68 mV at 1 kHz and 50 mV at ff_hot
+against +8.0 mV for the peak1k testbench. Counting a current into the hold from the first crest, it gives
++9.1 mV there (``make model-records``).

@@ -51,7 +51,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - Equal branch drain voltages and long output channels in the buffer, tp capped at 0.9 V.
      - ``testpin`` reads tp against hold near 0.8 V and after presets to 0.9 V and 0.6 V at every corner,
        ``error_mv``. Row test_pin. ``bufferoffset`` prints the follower's offset at 0.6, 0.75 and 0.9 V
-       (nominal 0.04 mV or less at every corner).
+       (nominal 0.04 mV or less at every corner). The model's block simulation ``buffer_dc`` sweeps the
+       follower over 0.6 to 0.9 V and the ``model`` testbench prints it as ``term_buffer_mv``.
    * - R5
      - Counting only the input pairs, the error budget missed the loads and mirrors; with them the
        3 sigma error is 15.4 to 17 mV.
@@ -60,7 +61,9 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        at least 60 dB.
      - ``peak10k`` with 5 mismatch samples at each corner, ``error_mv`` (row peak_error, -4.6 mV at
        worst). ``make montecarlo``: 49 of 50 samples at tt ran, mean plus 3 sigma of the worst error
-       5.34 mV. The model's budget is not built yet.
+       5.34 mV. ``make model-records`` adds 3 times the sigma of each amplitude's error over those
+       samples to the largest model error over 1 to 100 kHz at each corner: 12.76 mV at worst, at
+       1 kHz and 50 mV at ff_hot (commit a85f12c).
    * - R6
      - In hold the charge gate sat about 20 mV below vdd while the replica gate sat at its source, so at
        ff_hot the charge device leaked 1.55 times the replica.
@@ -75,7 +78,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - medium
      - Weak pull-downs on test and preset.
      - ``supply`` leaves test and preset open and prints ``idd_ua`` and both pin levels (row
-       supply_current). The logic bench case with the pins undriven is not built yet.
+       supply_current). The ``logic`` testbench leaves test and preset undriven with rst low and high,
+       the pull-downs modelled as ``tri0`` nets, and counts unknown outputs (row logic_reset, 0).
    * - R8
      - The CPU estimate left out several runs.
      - low
