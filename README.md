@@ -23,23 +23,24 @@ The figures below were made by `make test` (`signoff run signoff/itapek.toml`) o
 clone, with the core extracted from its drawing and bias, buffer, switches and control simulated from their
 netlists. Every row runs nominal devices except peak_error (5 fixed-seed mismatch samples at each corner) and
 buffer_offset (30 samples at each corner, judged as mean and 3 sigma). The droop row runs at 70 C at every
-corner. The same figures are in the datasheet.
+corner. In the netlist column, extracted means the extracted core with the other blocks from their netlists,
+and schematic a row on the buffer alone. The same figures are in the datasheet.
 
-| row (bench) | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| function, worst of three errors (function, mV) | 7.89 | 4.81 | 1.98 | within ±15 |
-| peak_error, worst of 5 samples (peak10k, mV) | -4.60 | -4.58 | -4.32 | within ±15 |
-| inl (peak10k, mV) | 0.05 | 0.29 | 0.01 | 3 or less |
-| droop at 70 C, worst of two holds (droop, mV) | 2.04 | 1.72 | 3.80 | 5 or less |
-| settling (step100k, us) | 7.65 | 7.43 | 7.66 | 200 or less |
-| phase_margin, buffer, worst level (loop, deg) | 68.7 | 70.8 | 66.2 | 55 or more |
-| charge_loop, worst of five currents (chargeloop, deg) | 65.9 | 72.1 | 53.9 | 45 or more |
-| test_pin, worst (testpin, mV) | -0.49 | -0.49 | -0.55 | within ±2 |
-| supply_current (supply, uA) | 6.86 | | | 8 or less |
-| peak_error_1k, stretch (peak1k, mV) | -2.56 | -3.19 | 8.01 | within ±15 |
-| model_agreement (model, mV) | -0.58 | -0.59 | -0.73 | within ±2 |
-| buffer_offset, own row, mean ± 3 sigma of 30 (bufferoffset, mV) | -1.12 to 1.26 | -1.15 to 1.31 | -1.15 to 1.29 | within ±1.8 |
-| test_read_entry, own row (testpin, mV) | -0.04 | -0.02 | 0.06 | within ±0.5 |
+| row (bench) | tt | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|
+| function, worst of three errors (function, mV) | 7.89 | 4.81 | 1.98 | within ±15 | extracted |
+| peak_error, worst of 5 samples (peak10k, mV) | -4.60 | -4.58 | -4.32 | within ±15 | extracted |
+| inl (peak10k, mV) | 0.05 | 0.29 | 0.01 | 3 or less | extracted |
+| droop at 70 C, worst of two holds (droop, mV) | 2.04 | 1.72 | 3.80 | 5 or less | extracted |
+| settling (step100k, us) | 7.65 | 7.43 | 7.66 | 200 or less | extracted |
+| phase_margin, buffer, worst level (loop, deg) | 68.7 | 70.8 | 66.2 | 55 or more | schematic |
+| charge_loop, worst of five currents (chargeloop, deg) | 65.9 | 72.1 | 53.9 | 45 or more | extracted |
+| test_pin, worst (testpin, mV) | -0.49 | -0.49 | -0.55 | within ±2 | extracted |
+| supply_current (supply, uA) | 6.86 | | | 8 or less | extracted |
+| peak_error_1k, stretch (peak1k, mV) | -2.56 | -3.19 | 8.01 | within ±15 | extracted |
+| model_agreement (model, mV) | -0.58 | -0.59 | -0.73 | within ±2 | model against extracted |
+| buffer_offset, own row, mean ± 3 sigma of 30 (bufferoffset, mV) | -1.12 to 1.26 | -1.15 to 1.31 | -1.15 to 1.29 | within ±1.8 | schematic |
+| test_read_entry, own row (testpin, mV) | -0.04 | -0.02 | 0.06 | within ±0.5 | extracted |
 
 | row (bench), one run without corners | result | limit |
 |---|---|---|
