@@ -1,12 +1,13 @@
 import argparse
+import math
 import os
-import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from blocks import load, simulate, single, write_spiceinit  # noqa: E402
+from blocks import load, run, simulate, single, write_spiceinit  # noqa: E402
 from itapek_model import ModelError, error_terms  # noqa: E402
 
 AMPLITUDE = 0.2
@@ -21,15 +22,10 @@ def environment(name):
 
 
 def transistor_run(folder, header, netlist, root):
-    """Start the whole-circuit run in its own folder, beside the block simulations."""
+    """The whole-circuit run in its own folder; returns its error in mV."""
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder, root)
-    script = (
-        "import sys; sys.path.insert(0, sys.argv[1]); from blocks import run; "
-        "run('transistor', sys.argv[2], sys.argv[3], sys.argv[4])"
-    )
-    here = os.path.dirname(os.path.abspath(__file__))
-    return subprocess.Popen([sys.executable, "-c", script, here, folder, header, netlist], stderr=subprocess.PIPE, text=True)
+    return single(run("transistor", folder, header, netlist), "transistor", "transistor_error_mv")
 
 
 def main():
@@ -42,19 +38,16 @@ def main():
     temperature = float(environment("SIGNOFF_TEMP"))
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_")
 
-    whole = os.path.join(folder, "transistor")
-    process = transistor_run(whole, header, netlist, root)
-    simulate(folder, header, netlist, root, temperature)
+    # the whole-circuit run goes beside the block simulations
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        whole = pool.submit(transistor_run, os.path.join(folder, "transistor"), header, netlist, root)
+        simulate(folder, header, netlist, root, temperature)
+        transistor = whole.result()
     parameters = load(folder, corner, temperature)
     terms = error_terms(parameters, AMPLITUDE, FREQUENCY)
-    _, stderr = process.communicate()
-    if process.returncode != 0:
-        raise ModelError(f"transistor run failed: {stderr.strip().splitlines()[-1] if stderr.strip() else process.returncode}")
-    with open(os.path.join(whole, "transistor.log")) as handle:
-        transistor = single(handle.read(), "transistor", "transistor_error_mv")
 
     curve = parameters.curve(0.6 + AMPLITUDE)
-    print(f"comparator_gain_db = {20 * __import__('math').log10(curve.comparator_gain()):.2f}")
+    print(f"comparator_gain_db = {20 * math.log10(curve.comparator_gain()):.2f}")
     print(f"hold_capacitance_pf = {parameters.hold_capacitance * 1e12:.3f}")
     for name, value in terms.items():
         if name != "total":
