@@ -86,6 +86,8 @@ falls to 52 dB at a hot 1.08 V supply.
 (pytest with 70 tests, the core's layout, `signoff run` on signoff/core.toml with SIGNOFF PASS core and on
 signoff/itapek.toml with SIGNOFF OPEN, and the planted faults) took 1043 s. The slowest testbench is step100k, 478 to
 509 s a corner in that run (from its files' times), while the other benches shared the eight cores.
+On commit bf0ab5c, which changes only how the model testbench starts its whole-circuit run, `bash .ci/run`
+took 1071 s in a clean clone (`make test` 1063 s) and gave the same figures.
 
 ## Commands
 
