@@ -5,7 +5,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: function test pytest layout plot signoff montecarlo crossings model-records control-netlist datasheet-plots clean
 
-function:
+function: layout
 	signoff sim signoff/itapek.toml function --corner tt
 
 test: pytest signoff

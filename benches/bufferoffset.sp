@@ -3,7 +3,7 @@
 vdd vdd 0 {vdd}
 iref vdd iref 0.5u
 rref iref 0 1g
-xb vdd 0 iref nbias ncasc pbias pcasc bias
+xb vdd 0 iref nbias pbias bias
 
 vinp inp 0 0.75
 xbuf vdd 0 inp out out nbias buffer

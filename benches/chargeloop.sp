@@ -1,7 +1,7 @@
 * chargeloop: charge loop broken at sense, DC sink on hold sets the charge current
 
-xbias vdd 0 iref nbias ncasc pbias pcasc bias
-xcore vdd 0 vin sense hold g nbias pbias pcasc s1 s1b core
+xbias vdd 0 iref nbias pbias bias
+xcore vdd 0 vin sense hold g nbias pbias s1 s1b core
 xchold1 hold 0 cap_cmim w=57.7u l=57.7u
 xchold2 hold 0 cap_cmim w=57.7u l=57.7u
 
@@ -21,7 +21,7 @@ isink hold 0 {isink}
 .param isink=0.1u
 
 * full charge current: a second core with the comparator overdriven and the hold held at 0.75 V
-xfull vdd 0 vin fullsense fullhold fullg nbias pbias pcasc s1 s1b core
+xfull vdd 0 vin fullsense fullhold fullg nbias pbias s1 s1b core
 vfullsense fullsense 0 0.65
 vfullhold fullhold 0 0.75
 vfullg fullg 0 0.75

@@ -4,8 +4,8 @@
 * each block, so that the split holds with the core drawn and extracted
 .subckt itapek_split vdd vss vin vcm iref rst test preset out tp
 
-xbias vdd vss iref nbias ncasc pbias pcasc bias
-xcore vdd vss vin hold_sense hold_core g nbias pbias pcasc s1 s1b core
+xbias vdd vss iref nbias pbias bias
+xcore vdd vss vin hold_sense hold_core g nbias pbias s1 s1b core
 xbuffer vdd vss hold_buffer out out nbias buffer
 xswitches vdd vss g out vcm tp s2 s2b s3 s3b s4 s4b s5 s5b switches
 xcontrol vdd vss rst test preset s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b control

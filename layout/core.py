@@ -68,7 +68,7 @@ ROWS = ["input", "load", "pull", "source", "match", "passive"]
 # devices whose parts must share one centroid
 CENTROIDS = [("xinp", "xinn"), ("xloadp", "xloadn"), ("xcharge", "xreplica", "xs1n", "xs1p")]
 MATCHED = {name for group in CENTROIDS for name in group}
-PORTS = ["vdd", "vss", "vin", "sense", "hold", "g", "nbias", "pbias", "pcasc", "s1", "s1b"]
+PORTS = ["vdd", "vss", "vin", "sense", "hold", "g", "nbias", "pbias", "s1", "s1b"]
 SUBSTRATE = "vss"
 
 # The hold node must see almost no wiring capacitance to the leakage mirror (replica, leak) or

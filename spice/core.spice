@@ -1,6 +1,6 @@
 .include comparator.spice
 
-.subckt core vdd vss vin sense hold g nbias pbias pcasc s1 s1b
+.subckt core vdd vss vin sense hold g nbias pbias s1 s1b
 
 xcomparator vdd vss vin sense nbias gate lead comparator
 

@@ -2,8 +2,8 @@
 
 .subckt itapek vdd vss vin vcm iref rst test preset out tp
 
-xbias vdd vss iref nbias ncasc pbias pcasc bias
-xcore vdd vss vin hold hold g nbias pbias pcasc s1 s1b core
+xbias vdd vss iref nbias pbias bias
+xcore vdd vss vin hold hold g nbias pbias s1 s1b core
 xbuffer vdd vss hold out out nbias buffer
 xswitches vdd vss g out vcm tp s2 s2b s3 s3b s4 s4b s5 s5b switches
 xcontrol vdd vss rst test preset s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b control

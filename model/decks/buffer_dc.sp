@@ -1,6 +1,6 @@
 * buffer: follower error over the hold range
 
-xbias vdd 0 iref nbias ncasc pbias pcasc bias
+xbias vdd 0 iref nbias pbias bias
 xbuffer vdd 0 inp out out nbias buffer
 cadc out 0 2p
 

@@ -1,7 +1,7 @@
 * core: charge loop broken at sense, crossover and margin against the charge current
 
-xbias vdd 0 iref nbias ncasc pbias pcasc bias
-xcore vdd 0 vin sense hold g nbias pbias pcasc s1 s1b core
+xbias vdd 0 iref nbias pbias bias
+xcore vdd 0 vin sense hold g nbias pbias s1 s1b core
 xchold1 hold 0 cap_cmim w=57.7u l=57.7u
 xchold2 hold 0 cap_cmim w=57.7u l=57.7u
 

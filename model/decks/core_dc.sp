@@ -1,7 +1,7 @@
 * core: charge current and comparator output against the input difference, hold forced
 
-xbias vdd 0 iref nbias ncasc pbias pcasc bias
-xcore vdd 0 vin hold hold g nbias pbias pcasc s1 s1b core
+xbias vdd 0 iref nbias pbias bias
+xcore vdd 0 vin hold hold g nbias pbias s1 s1b core
 
 vdd vdd 0 {vdd}
 iiref vdd iref 0.5u

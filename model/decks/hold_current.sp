@@ -1,7 +1,7 @@
 * hold node: net current into a forced hold while holding, at the corner and over temperature
 
-xbias vdd 0 iref nbias ncasc pbias pcasc bias
-xcore vdd 0 vin hold hold g nbias pbias pcasc s1 s1b core
+xbias vdd 0 iref nbias pbias bias
+xcore vdd 0 vin hold hold g nbias pbias s1 s1b core
 xbuffer vdd 0 hold out out nbias buffer
 cadc out 0 2p
 

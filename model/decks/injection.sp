@@ -1,7 +1,7 @@
 * core: hold step as the comparator turns the charge device off
 
-xbias vdd 0 iref nbias ncasc pbias pcasc bias
-xcore vdd 0 vin hold hold g nbias pbias pcasc s1 s1b core
+xbias vdd 0 iref nbias pbias bias
+xcore vdd 0 vin hold hold g nbias pbias s1 s1b core
 xchold1 hold 0 cap_cmim w=57.7u l=57.7u
 xchold2 hold 0 cap_cmim w=57.7u l=57.7u
 
