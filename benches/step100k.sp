@@ -37,6 +37,7 @@ let error_end_mv = 1000*(outend - pk)
 let reference_end_mv = 1000*(refend - pk)
 print creep_mv error_end_mv reference_end_mv
 echo "step_us = 105" > step.txt
+echo "peak_v = $&pk" >> step.txt
 wrdata out.dat v(out) v(outref)
 .endc
 

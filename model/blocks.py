@@ -2,11 +2,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 from collections import defaultdict
 
 import numpy as np
 
 from itapek_model import CoreCurve, LoopPoint, ModelError, Parameters
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+from opcheck import check_log as check_operating_point  # noqa: E402
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
@@ -41,13 +45,18 @@ def run(deck, folder, header, netlist, replace=None):
         ["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True
     )
     log = process.stdout + process.stderr
-    with open(os.path.join(folder, deck + ".log"), "w") as handle:
+    log_path = os.path.join(folder, deck + ".log")
+    with open(log_path, "w") as handle:
         handle.write(log)
     if process.returncode != 0:
         raise ModelError(f"{deck}: ngspice exited with {process.returncode}")
     for line in log.splitlines():
         if FAILURE.search(line):
             raise ModelError(f"{deck}: {line.strip()}")
+    try:
+        check_operating_point(log_path)
+    except ValueError as error:
+        raise ModelError(f"{deck}: {error}") from None
     return log
 
 

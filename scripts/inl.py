@@ -4,6 +4,7 @@ Reads peaks.txt written by the peak10k testbench in $SIGNOFF_DIR and prints
 inl_mv, the largest distance of a held value from the least-squares line.
 """
 
+import math
 import os
 import sys
 
@@ -19,9 +20,12 @@ def read_points(path):
             if fields[0] != "point" or len(fields) != 3:
                 raise ValueError(f"{path}:{number}: expected 'point PEAK HELD', got {text!r}")
             try:
-                points.append((float(fields[1]), float(fields[2])))
+                point = (float(fields[1]), float(fields[2]))
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number in {text!r}") from None
+            if not all(math.isfinite(value) for value in point):
+                raise ValueError(f"{path}:{number}: not a finite sample in {text!r}")
+            points.append(point)
     return points
 
 
@@ -44,8 +48,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("inl: SIGNOFF_DIR is not set")
-    points = read_points(os.path.join(folder, "peaks.txt"))
-    print(f"inl_mv = {1000 * inl(points):.4f}")
+    try:
+        points = read_points(os.path.join(folder, "peaks.txt"))
+        residual = inl(points)
+    except (OSError, ValueError) as error:
+        sys.exit(f"inl: {error}")
+    print(f"inl_mv = {1000 * residual:.4f}")
 
 
 if __name__ == "__main__":

@@ -45,6 +45,16 @@ def test_garbled_file_fails(tmp_path):
         inl.read_points(str(tmp_path / "peaks.txt"))
 
 
+@pytest.mark.parametrize("sample", ["nan", "inf", "-inf"])
+def test_non_finite_sample_fails(tmp_path, sample):
+    (tmp_path / "peaks.txt").write_text(f"point 0.65 0.66\npoint 0.70 {sample}\npoint 0.75 0.76\n")
+    with pytest.raises(ValueError):
+        inl.read_points(str(tmp_path / "peaks.txt"))
+    (tmp_path / "peaks.txt").write_text(f"point 0.65 0.66\npoint {sample} 0.71\npoint 0.75 0.76\n")
+    with pytest.raises(ValueError):
+        inl.read_points(str(tmp_path / "peaks.txt"))
+
+
 def run(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "inl.py")],
@@ -61,4 +71,14 @@ def test_command_prints_millivolts(tmp_path):
 
 
 def test_command_fails_without_file(tmp_path):
-    assert run(tmp_path).returncode != 0
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "peaks.txt" in result.stderr
+
+
+def test_command_fails_on_a_non_finite_sample(tmp_path):
+    (tmp_path / "peaks.txt").write_text("point 0.65 0.66\npoint 0.70 nan\npoint 0.75 0.76\npoint 0.80 0.81\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "inl_mv" not in result.stdout
+    assert "finite" in result.stderr

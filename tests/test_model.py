@@ -141,3 +141,22 @@ def test_bench_without_signoff_environment_fails(tmp_path):
     process = subprocess.run([sys.executable, os.path.join(ROOT, "model", "bench.py")], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert process.returncode != 0
     assert "SIGNOFF_HEADER" in process.stderr
+
+
+@pytest.mark.parametrize("stepping, fails", [("Note: Starting dynamic gmin stepping", False), ("Note: Starting source stepping", True)])
+def test_block_run_fails_on_source_stepping(tmp_path, monkeypatch, stepping, fails):
+    # an ngspice stand-in that prints one operating-point note and a result
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\necho '{stepping}'\necho 'model hold_pf 10.95'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if fails:
+        with pytest.raises(ModelError, match="source stepping"):
+            blocks.run("injection", str(folder), "header.spice", "netlist.spice")
+    else:
+        log = blocks.run("injection", str(folder), "header.spice", "netlist.spice")
+        assert blocks.single(log, "injection", "hold_pf") == pytest.approx(10.95)
