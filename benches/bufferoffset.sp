@@ -9,6 +9,11 @@ vinp inp 0 0.75
 xbuf vdd 0 inp out out nbias buffer
 xcl out 0 cap_cmim w=36.5u l=36.5u
 
+* the sweep's first point, so that it is found without source stepping
+.nodeset v(iref)=0.3 v(nbias)=0.3 v(pbias)={vdd-0.5} v(out)=0.6 v(xbuf.tail)=0.45
+.nodeset v(xbuf.up)={vdd-0.3} v(xbuf.down)={vdd-0.3} v(xbuf.turn)=0.74
+.nodeset v(xbuf.source_inner)={vdd-0.04} v(xbuf.turn_inner)={vdd-0.04} v(xbuf.sink)=0.33 v(xbuf.sink_inner)=0.33
+
 .control
 save v(inp) v(out) @n.xbuf.xin1.nsg13_lv_nmos[ige]
 dc vinp 0.6 0.9 0.15

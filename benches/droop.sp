@@ -14,6 +14,12 @@ xcontrol vdd vss rst test preset s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b control
 xchold1 hold vss cap_cmim w=57.7u l=57.7u
 xchold2 hold vss cap_cmim w=57.7u l=57.7u
 
+* s1 well junction, on the core's side of the split
+* The kit's MOS models carry no n-well to substrate junction, so the deep n-well diode
+* stands in for the two 34.2 um2 wells of S1's PMOS
+xs1well1 hold_core vss ddnwpsub w=5.848u l=5.848u
+xs1well2 hold_core vss ddnwpsub w=5.848u l=5.848u
+
 * estimated wire loads
 xwhold hold vss cparasitic c=30f
 xwg g vss cparasitic c=15f
@@ -41,6 +47,9 @@ vbuffer hold hold_buffer 0
 
 .ends itapek_split
 
+* gmin as in spice/itapek.spice, for the well junctions' diodes
+.options gmin=1e-15
+
 xdut vdd 0 vin vcm iref rst test preset out tp itapek_split
 
 vdd vdd 0 {vdd}
@@ -54,9 +63,19 @@ rtest testsrc test 1k
 rpreset presetsrc preset 1k
 cadc out 0 2p
 
-* the run starts in reset, with the switch lines near their reset levels for the operating point
+* the run starts in reset, with the switch lines and the analog nets near their reset levels
+* as in benches/harness.inc, so that the operating point is found without source stepping
 .nodeset v(xdut.s1)={vdd} v(xdut.s1b)=0 v(xdut.s2)={vdd} v(xdut.s2b)=0 v(xdut.s3)=0 v(xdut.s3b)={vdd}
 .nodeset v(xdut.s4)=0 v(xdut.s4b)={vdd} v(xdut.s5)=0 v(xdut.s5b)={vdd}
+.nodeset v(vdd)={vdd} v(iref)=0.3 v(vcm)=0.6 v(out)=0.6 v(tp)=0 v(test)=0 v(preset)=0
+.nodeset v(xdut.hold)=0.6 v(xdut.g)=0.6 v(xdut.nbias)=0.3 v(xdut.pbias)={vdd-0.5}
+.nodeset v(xdut.xcore.gate)=1.2 v(xdut.xcore.source)=1.2 v(xdut.xcore.lead)=0.9
+.nodeset v(xdut.xcore.leak)=0.08 v(xdut.xcore.replica)=0.6
+.nodeset v(xdut.xcore.xcomparator_first)=0.9 v(xdut.xcore.xcomparator_tail)=0.42
+.nodeset v(xdut.xcore.xcomparator_comp)=1.2
+.nodeset v(xdut.xbuffer.up)={vdd-0.3} v(xdut.xbuffer.down)={vdd-0.3} v(xdut.xbuffer.tail)=0.45
+.nodeset v(xdut.xbuffer.turn)=0.74 v(xdut.xbuffer.source_inner)={vdd-0.04}
+.nodeset v(xdut.xbuffer.turn_inner)={vdd-0.04} v(xdut.xbuffer.sink)=0.33 v(xdut.xbuffer.sink_inner)=0.33
 
 * three periods at 10 kHz for each amplitude, then vin rests at the common mode
 .param f=10k t1=25u a1=0.3 t2=1385u a2=0.05
@@ -72,13 +91,14 @@ ctp tp 0 50p
 
 .control
 * the core is simulated extracted and flat, so the comparator's nets carry the names xcomparator_NET
-save v(out) v(xdut.hold) v(xdut.xcore.gate) v(xdut.xcore.source)
+save v(out) v(xdut.hold) v(xdut.xcore.gate) v(xdut.xcore.source) v(xdut.xcore.leak)
 + v(xdut.xcore.xcomparator_first) v(xdut.xcore.xcomparator_tail)
 + i(v.xdut.vsense) i(v.xdut.vcore) i(v.xdut.vbuffer)
 tran 100n 2720u 0 1u
 
 * currents into the hold node, pA
-* the core's hold port carries the charge device, the compensating sink, S1 and the cascode gate
+* the core's hold port carries the charge device, the compensating sink, S1 with its well junction
+* and the cascode gate
 let sense_gate = -1e12*i(v.xdut.vsense)
 let core_port = -1e12*i(v.xdut.vcore)
 let buffer_gate = -1e12*i(v.xdut.vbuffer)
@@ -104,9 +124,19 @@ foreach hold 350u 1710u
   let droop = 1000*abs(out_end - out_start)
   let change = 1000*(out_end - out_start)
   echo "hold from $hold s at $&hold_level V: out moved $&change mV"
-  echo "currents into hold, pA: comparator sense gate $&sense_gate_pa, core hold port (charge device, sink, S1) $&core_port_pa, buffer input gate $&buffer_gate_pa, total $&total_pa"
+  echo "currents into hold, pA: comparator sense gate $&sense_gate_pa, core hold port (charge device, sink, S1 and its well) $&core_port_pa, buffer input gate $&buffer_gate_pa, total $&total_pa"
   echo "charge gate below replica gate $&gate_gap_mv mV; sense device vgs $&sense_vgs_v V, vds $&sense_vds_v V"
   echo "droop_mv = $&droop"
+end
+
+* compensating sink's gate through each reset release
+foreach release 20u 1380u
+  let before = $release - 1u
+  let after = $release + 300u
+  meas tran leak_reset_v find v(xdut.xcore.leak) at=$&before
+  meas tran leak_min_v min v(xdut.xcore.leak) from=$release to=$&after
+  echo "leak in reset before the release at $release: $&leak_reset_v V"
+  echo "leak_min_v = $&leak_min_v"
 end
 .endc
 

@@ -24,13 +24,12 @@ rtp tp 0 100meg
 ctp tp 0 50p
 
 .control
-save v(vin) v(out)
+save v(vin) v(out) v(xdut.hold)
 tran 50n 1140u 0 50n
 
 * each read half a period after the last peak before it
 meas tran peak1 max v(vin) from=25u to=122.5u
 meas tran held1 find v(out) at=122.5u
-meas tran reset_level find v(out) at=240u
 meas tran peak2 max v(vin) from=240u to=715u
 meas tran held2 find v(out) at=715u
 meas tran peak3 max v(vin) from=985u to=1135u
@@ -38,14 +37,21 @@ meas tran held3 find v(out) at=1135u
 let error1 = 1000*(held1 - peak1)
 let error2 = 1000*(held2 - peak2)
 let error3 = 1000*(held3 - peak3)
-let reset_mv = 1000*(reset_level - 0.6)
 echo "300 mV at 100 kHz: held $&held1 V, peak $&peak1 V"
 echo "50 mV at 10 kHz after reset: held $&held2 V, peak $&peak2 V"
-echo "reset_mv = $&reset_mv"
 echo "300 mV at 10 kHz, reset released at a crest: held $&held3 V, peak $&peak3 V"
 echo "error_mv = $&error1"
 echo "error_mv = $&error2"
 echo "error_mv = $&error3"
+
+* hold and out against the common mode 1 us before rst falls in the crest release,
+* with the 300 mV input running through the reset
+meas tran reset_hold find v(xdut.hold) at=984u
+meas tran reset_out find v(out) at=984u
+let reset_mv = 1000*(reset_hold - 0.6)
+let reset_out_mv = 1000*(reset_out - 0.6)
+echo "reset_mv = $&reset_mv"
+echo "reset_out_mv = $&reset_out_mv"
 .endc
 
 .end
