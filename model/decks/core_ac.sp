@@ -19,6 +19,10 @@ cinject sense inject 1
 vinject inject 0 dc 0 ac 1
 isink hold 0 0.1u
 
+* gmin stepping fails at the default 1e-12 S with the loop closed through lbreak, and the source
+* stepping that follows would leave false leakage behind
+.options gmin=1e-15
+
 .control
 foreach level 0.65 0.8 0.9
   alter vvin dc = $level

@@ -18,6 +18,10 @@ lbreak hold sense 1g
 csense sense 0 1
 isink hold 0 0.1u
 
+* gmin stepping fails at the default 1e-12 S with the loop closed through lbreak, and the source
+* stepping that follows would leave false leakage behind
+.options gmin=1e-15
+
 * the default solver, since klu breaks .noise
 .control
 noise v(hold) vvin dec 20 100 100meg
