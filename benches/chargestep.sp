@@ -19,6 +19,10 @@ isink hold 0 {isink}
 .param isink=1n
 .nodeset v(hold)=0.75
 
+* gmin stepping fails at the default 1e-12 S, and the source stepping that follows would leave
+* false leakage behind
+.options gmin=1e-15
+
 .control
 foreach charge 1e-9 3e-9 10e-9 30e-9
   alterparam isink = $charge

@@ -159,6 +159,83 @@ Near a 100 kHz crest vin stays within 8 mV of its peak for under 0.8 us, shorter
 turn the charge device on from a small overdrive, so later crests no longer topped the hold up. This was also
 why settling missed its limit. The second cut of the comparator and charge path mends it.
 
+Comparator response to a small overdrive
+----------------------------------------
+
+With the amplitude of a 300 mV, 100 kHz sine ramped up over 20 periods, or stepped up by 20 mV without a reset,
+the second cut of the comparator left the hold 13 to 14.5 mV under the peak, and more steady periods hardly
+moved it. A block transient of bias and core on the 10 pF hold (the envelope ramp, schematic) read -13.1, -12.9
+and -13.3 mV at tt, ss_cold and ff_hot. Near a crest vin exceeds the hold by an overdrive d for
+2 sqrt(2d / (A w^2)), which is 0.45 us for d = 3 mV at 300 mV and 100 kHz. Over that window the overdrive
+averages 2 mV, and the 1 uA weak-inversion pair (n about 1.4) gives I tanh(d / 2nU_T), about 27 nA or 12 fC.
+
+The charge that the comparator had to move before the charge device conducts was taken from the block
+transient's swings at tt. The first-stage output rose 0.145 V from its clamped level against the pull-up's
+80 um2 gate (roughly 0.4 pF in weak inversion) and the 0.33 pF Miller capacitor, and the charge gate then fell
+0.40 V through the Miller capacitor. That is about 0.1 pC plus 0.13 pC, some 20 times the 12 fC available. The
+current needed for a 3 mV error thus had to rise, or the charge to move had to fall, by about that factor.
+
+The revision works on the charge. Its steps were found in block transients of variants (envelope ramp, crest
+release, broken charge loop and the holding operating point, each at the three corners):
+
+* The pull-up is 10 um by 0.5 um instead of 80 um by 1 um, so its gate holds 1/16 of the charge.
+* The Miller capacitor is 10 um square instead of 14 um square (about 0.17 pF with its fringe), so the charge
+  gate's swing costs half the charge. The zero resistor stays at 456 um of rhigh, which moves the zero from
+  about 0.4 to 0.75 MHz.
+* The sink of the second stage is no longer a fixed 1 uA but 1.75 times the current of the pair's vin side,
+  mirrored from the load diode. In hold the vin side carries almost nothing, so the sink is off and even the
+  small pull-up holds the charge gate at vdd, 0.1 to 0.85 mV from the replica's gate. As vin comes within about
+  50 mV of the hold the sink rises and starts the charge gate down before vin crosses, and above the crossing the
+  sink adds 0.875 times the pair's differential current to the first stage's current into the Miller capacitor.
+* The clamp on the first stage is 4 um by 1 um instead of 1 um by 2 um. At eight times the W/L its Vgs is
+  about nU_T ln 8, or 75 mV, lower, so the first stage rests closer to the level at which the pull-up lets go,
+  and the sense device's drain sits 0.11 V (ss_cold) to 0.30 V (ff_hot) above the tail while holding, which
+  restores the 0.1 V of that requirement.
+
+The estimate below was worked for the chosen variant before the core was drawn again. It gives 0.03 V at the first stage against 0.2 pF (6 fC), and about 0.29 V of the charge
+gate's swing left after vin crosses (0.165 V of it is taken before, by the sink) against 0.17 pF (49 fC), so
+about 55 fC against 23 fC available at a 3 mV overdrive with the sink's share counted. With the available charge
+growing as d to the power 1.5, the error should settle near 5 mV. The block transient does better than that
+estimate: -2.38, -0.13 and -1.81 mV at tt, ss_cold and ff_hot, with the first stage swinging 0.050, 0.067 and
+0.020 V and the charge gate starting down about 1 us before the crest, when d is -54 mV (tt). The gate charge of
+the pull-up in weak inversion was overestimated.
+
+The limits that the plan lists were checked on the revision:
+
+* The sink rises only while vin is near or above the hold. The tail is unchanged at 1 uA, so the sense device's
+  current in hold, and its gate current, do not grow.
+* Nothing regenerates, since the sink follows the pair's current without any path back into the pair.
+* The charge gate's off level in hold stays within 1 mV of the replica's gate. With the hold 50 mV above a
+  stopped input, as in the 50 mV case of the droop testbench, the sink is partly on and the gate sits 26 to
+  47 mV below its off level, which adds 6.9 pA into the hold at ff_hot, 70 C (block operating point).
+* Supply: the sink's mirror branch adds a quarter of the vin-side current, and with the sink off between
+  crests the core with its bias draws 2.60 uA on average under a 300 mV, 100 kHz input at tt, against 3.56 uA
+  before.
+* The charge loop's margin from 0.1 uA to the full current is 74 to 93 degrees at every corner (block AC).
+
+A zero resistor of twice the length (912 um) read better in the schematic block transients (envelope ramp
+-2.4, -0.1 and -1.8 mV), but not with the drawing. With the core extracted the crest release read +21.2 mV at tt
+(function testbench) against +0.9 mV for the schematic. The drawn first stage carries 47 fF of wiring, against
+almost nothing in the schematic, and the block transient with that wiring added as capacitors to ground
+reproduced it (+29.9, +6.5 and +21.0 mV). The waveform showed the charge gate turning off about 45 mV before
+the hold reached vin and turning on again at full current, a relaxation of the local loop through the charge
+current's copy. With the first stage no longer loaded by the old pull-up's gate, the slower zero left that
+loop ringing. At 456 um the same block transient with the wiring reads +2.3, +3.4 and +2.9 mV, and the
+envelope ramp -2.8, -1.6 and -1.5 mV.
+
+Variants that were tried and dropped: a fixed sink of 0.5 or 0.25 uA, which lifted the charge gate to its off level
+with the small pull-up, slowed the turn-on (block envelope -5.4 to -8.8 mV). A clamp of 0.5 um by 4 um, which
+strengthens the pull-up, left the sense device with 3 mV across it at ss_cold. A Miller capacitor of 8 um
+square with 1368 um of rhigh reached -1.3 to -1.8 mV on the envelope ramp but overshot the crest release by
+17.7 mV at ff_hot. Sinks of 2 and 4 times the vin-side current overshot the crest release by 4.6 and 22.9 mV at
+ss_cold, and 1.5 times left the envelope ramp at -3.5 mV at tt, so 1.75 times sits between them.
+
+The comparator is still the circuit that the specification names. The pair's loads are a diode-connected PMOS
+and its mirror, and the clamp on the first stage is an NMOS from vdd whose gate is the output. It acts only in
+hold, when the output sits at vdd, so its gate and drain are then both at vdd and it is a diode from vdd to the
+first stage. While charging the output is low and the clamp lets go. The second stage is the common-source
+pull-up with its sink as the load.
+
 Droop from gate tunnelling
 --------------------------
 

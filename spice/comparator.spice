@@ -14,20 +14,23 @@ xinn first inn tail vss sg13_lv_nmos w=30u l=1u ng=6
 xloadp mirror mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 xloadn first mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 
-* hold clamp
-* an nmos follower from vdd with its gate on the output. While the output is high it holds
-* first a vgs below vdd, so the sense device's drain stays about 0.2 V above the tail and its
-* channel never inverts; while charging the output is low and the follower is off
-xclamp vdd out first vss sg13_lv_nmos w=1u l=2u ng=1
+* clamp on first
+* an nmos follower from vdd with its gate on the output. In hold the output sits at vdd, so it is
+* a diode from vdd that stops first a vgs below vdd; while charging the output is low and it lets
+* go. W/L 4 keeps that vgs small, so the sense device's drain stays 0.1 V above the tail at ss_cold
+xclamp vdd out first vss sg13_lv_nmos w=4u l=1u ng=1
 
 * second stage
-* the pull-up is far stronger than the 1 uA sink even at the clamped level of first, so in
-* hold the output sits within 2 mV of vdd and the charge gate at the replica's gate level
-xpull out first vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-xsink out nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
+* the pull-up's gate is most of the charge that first must move before the output falls, so it is
+* small. The sink follows the vin side of the pair (1.75 times the diode current), so it is off in
+* hold and the output sits at vdd with the charge gate at the replica's level
+xpull out first vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xsinkcopy sinkd mirror vdd vdd sg13_lv_pmos w=5u l=2u ng=1
+xsinkdiode sinkd sinkd vss vss sg13_lv_nmos w=1u l=4u ng=1
+xsink out sinkd vss vss sg13_lv_nmos w=7u l=4u ng=2
 
 * miller capacitor with series zero resistor
-xcc first comp cap_cmim w=14u l=14u
+xcc first comp cap_cmim w=10u l=10u
 xrz comp out vss rhigh w=0.5u l=456u
 
 .ends comparator

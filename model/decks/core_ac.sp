@@ -20,8 +20,9 @@ vinject inject 0 dc 0 ac 1
 isink hold 0 0.1u
 
 * gmin stepping fails at the default 1e-12 S with the loop closed through lbreak, and the source
-* stepping that follows would leave false leakage behind
+* stepping that follows would leave false leakage behind; the nodeset is the first level's
 .options gmin=1e-15
+.nodeset v(hold)=0.65 v(sense)=0.65
 
 .control
 foreach level 0.65 0.8 0.9
