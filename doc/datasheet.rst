@@ -10,8 +10,10 @@ preset it through the same pin.
 A continuous-time comparator gates an sg13_hv PMOS charge device onto a 10 pF hold capacitor, and the
 comparator's inverting input senses the hold, so the hold charges up to the input's crest and then stops. A
 quarter copy of the charge current in the comparator's load diode turns comparator and charge device into a
-transconductor of about 66 uS, so the current tapers off as the hold nears the input and the first crest at
-100 kHz does not overshoot. An off replica of the charge device cancels its leakage through an hv NMOS mirror.
+transconductor, so the current tapers off as the hold nears the input. The comparator's second stage has a small
+pull-up and a sink that follows the current of the pair's vin side, so the sink is off while holding and the
+charge gate starts towards turn-on as vin nears the hold. The hold then follows an amplitude that rises over
+many periods, or steps up by a few mV without a reset, at 100 kHz. An off replica of the charge device cancels its leakage through an hv NMOS mirror.
 A current-mirror OTA buffers the hold into the 2 pF ADC load. No error is trimmed.
 
 Block diagram
@@ -138,12 +140,12 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the run of ``make test`` on commit a85f12c in a clean clone (``signoff run
-signoff/itapek.toml``, SIGNOFF OPEN with only the listed fault miss open), unless the last column names
-another run. Extracted means the core (comparator, charge path, replica, mirror, lockout and S1) simulated from
-its drawn and extracted layout, with bias, buffer, switches and control from their netlists; signoff labels such
-rows "met on the schematic" because those four blocks are not drawn. Corners are tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
+Every figure below comes from ``make test`` in a clean clone of commit aec6d96 (``signoff run
+signoff/itapek.toml``, SIGNOFF PASS), unless the text names another run. Extracted means the core
+(comparator, charge path, replica, mirror, lockout and S1) simulated from its drawn and extracted layout, with
+bias, buffer, switches and control from their netlists; signoff labels such rows "met on the schematic"
+because those four blocks are not drawn. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs)
+and ff_hot (ff, 1.32 V, 70 C, passives bcs).
 
 .. list-table::
    :header-rows: 1
@@ -157,34 +159,47 @@ rows "met on the schematic" because those four blocks are not drawn. Corners are
      - Netlist
    * - Peak error, 50 to 300 mV at 10 kHz, worst of 5 mismatch samples (mV)
      - within ±15
-     - -4.60
-     - -4.58
-     - -4.32
+     - +3.12
+     - +6.06
+     - +3.79
      - extracted
    * - Held error of the whole circuit, worst of 300 mV at 100 kHz, 50 mV at 10 kHz and a reset released at
        a crest (mV)
      - within ±15
-     - +7.89
-     - +4.81
-     - +1.98
+     - +2.95
+     - +4.57
+     - +3.92
+     - extracted
+   * - Held error after amplitudes that rise over 20 periods or step up by 20 or 3 mV without reset, ending at
+       300 and 50 mV, at 100 kHz and 10 kHz, worst (mV)
+     - within ±8.6
+     - -3.02
+     - +4.78
+     - +7.83
+     - extracted
+   * - Hold against vcm 1 us before the end of a reset with a 300 mV input running (mV)
+     - within ±2
+     - +0.003
+     - +0.066
+     - +0.001
      - extracted
    * - Integral nonlinearity, 50 to 300 mV (mV)
      - 3 or less
-     - 0.05
-     - 0.29
-     - 0.01
+     - 0.03
+     - 1.19
+     - 0.09
      - extracted
    * - Droop over 1 ms at 70 C, worst of a 300 mV and a 50 mV hold (mV)
      - 5 or less
-     - 2.04
-     - 1.72
-     - 3.80
+     - 0.47
+     - 0.25
+     - 4.08
      - extracted
-   * - Settling within 2 mV after a step from 50 to 300 mV at 100 kHz (us)
+   * - Settling within 2 mV of out's own final level after a step from 50 to 300 mV at 100 kHz (us)
      - 200 or less
-     - 7.65
-     - 7.43
-     - 7.66
+     - 7.83
+     - 7.89
+     - 7.59
      - extracted
    * - Buffer phase margin into 2 pF, worst of three levels (deg)
      - 55 or more
@@ -194,21 +209,27 @@ rows "met on the schematic" because those four blocks are not drawn. Corners are
      - schematic
    * - Charge loop phase margin, 0.1 uA to 95% of the full charge current (deg)
      - 45 or more
-     - 65.9
-     - 72.1
-     - 53.9
+     - 70.1
+     - 76.6
+     - 60.8
+     - extracted
+   * - Hold overshoot after a 1 mV step of vin, charge current held at 1 to 30 nA (mV)
+     - 0.5 or less
+     - 0.42
+     - 0.34
+     - 0.47
      - extracted
    * - Full charge current (uA)
-     -
-     - 3.38
-     - 3.45
-     - 3.51
+     - 
+     - 3.35
+     - 3.42
+     - 3.48
      - extracted
    * - Test-pin reading against the hold (mV)
      - within ±2
      - -0.49
      - -0.49
-     - -0.55
+     - -0.56
      - extracted
    * - Hold change across a test-read entry, tp at 0 V and 0.9 V (mV)
      - within ±0.5
@@ -218,33 +239,44 @@ rows "met on the schematic" because those four blocks are not drawn. Corners are
      - extracted
    * - Buffer offset as a follower, mean ± 3 sigma of 30 samples (mV)
      - within ±1.8
-     - -1.12 to +1.26
-     - -1.15 to +1.31
-     - -1.15 to +1.29
+     - -1.15 to +0.90
+     - -1.18 to +0.95
+     - -1.18 to +0.93
      - schematic
    * - Supply current, idle in normal mode, reference included (uA)
      - 8 or less
-     - 6.86
-     -
-     -
+     - 6.72
+     - 
+     - 
+     - extracted
+   * - Supply current with a 300 mV, 100 kHz input running (uA)
+     - 
+     - 5.58
+     - 
+     - 
      - extracted
    * - Peak error at 1 kHz, 50 and 300 mV, stretch (mV)
      - within ±15
-     - -2.56
-     - -3.19
-     - +8.01
+     - +1.68
+     - +4.88
+     - +12.92
      - extracted
    * - Model against the transistors, error at 200 mV and 10 kHz (mV)
      - within ±2
-     - -0.58
-     - -0.59
-     - -0.73
+     - -0.25
+     - -0.29
+     - -0.33
      - model and extracted
 
-At ff_hot the peak error at 1 kHz is the largest, because the buffer's input gate pushes some 32 pA into the
-hold at 70 C and the detector cannot undo a rise between crests. The whole-circuit figure at tt and ss_cold is
-set by the reset released at a crest of a running 300 mV sine, where the extracted core holds 7.9 and 4.8 mV
-high. The first crest at 100 kHz never overshoots (at most +0.01 mV).
+The errors are positive at 10 kHz and below, because the comparator's sink starts the charge gate towards
+turn-on while vin is still just below the hold, and at ff_hot because the buffer's input gate pushes some
+31 pA into a hold near 0.65 V at 70 C, which the detector cannot undo between crests. That current sets the
+peak error at 1 kHz at ff_hot and the 50 mV envelope cases at 10 kHz there. At 100 kHz the held level sits
+within 3.3 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or
+steps up by 3 or 20 mV. The crest release reads +1.47, +4.05 and +3.01 mV with the core's schematic
+(``signoff sim signoff/itapek.toml function --schematic`` on the same commit), within 1.5 mV of the extracted
+figures. Below 0.1 uA of charge current the charge loop's margin is 20.6 to 61.3 degrees (printed by the
+chargeloop testbench), so the hold overshoot at those currents is given instead.
 
 Model
 -----
@@ -270,53 +302,54 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
      - ss_cold
      - ff_hot
    * - comparator trip
-     - -2.03
-     - -1.96
-     - -2.29
+     - +1.39
+     - +1.50
+     - +0.97
    * - turn-on drive over gain
-     - +0.02
-     - -0.03
-     - +0.08
+     - +0.07
+     - +0.01
+     - +0.30
    * - charge loop, dynamic
-     - +0.24
-     - +0.16
-     - +0.48
+     - +0.23
+     - +0.13
+     - +0.57
    * - injection
-     - -0.24
-     - -0.19
-     - -0.30
+     - +0.03
+     - +0.05
+     - -0.02
    * - droop
      - -0.02
      - -0.01
-     - +0.15
+     - +0.16
    * - buffer
      - -0.01
      - +0.01
      - -0.02
    * - noise bias (estimate from .noise)
+     - +0.06
      - +0.05
-     - +0.05
-     - +0.05
+     - +0.06
    * - model, total
-     - -2.00
-     - -1.97
-     - -1.85
+     - +1.74
+     - +1.74
+     - +2.03
    * - transistors, extracted core
-     - -1.42
-     - -1.38
-     - -1.12
+     - +1.99
+     - +2.03
+     - +2.36
    * - agreement (row model_agreement, limit ±2)
-     - -0.58
-     - -0.59
-     - -0.73
+     - -0.25
+     - -0.29
+     - -0.33
 
-The comparator's gain at the trip is 67.0, 66.5 and 64.3 dB. The model reads 0.6 to 0.7 mV below the transistors
-at every corner, and the cause is not found.
+The terms come from ``make test`` on commit aec6d96, with the revised comparator. Its gain at the trip is 58.8,
+59.3 and 53.2 dB. The model reads 0.25 to 0.33 mV below the transistors at every corner. The model has no
+large-signal term for the comparator, so it does not describe the envelope cases.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-records`` on commit a85f12c ran the model testbench at the three corners and evaluated the model
+``make model-records`` on commit a85f12c, before the comparator's revision, ran the model testbench at the three corners and evaluated the model
 over 1, 2, 5, 10, 20, 50 and 100 kHz and 50 to 300 mV in 50 mV steps (three periods from reset each), its
 droop from 0 to 70 C, and the 3 sigma error.
 
@@ -350,16 +383,19 @@ The mismatch sigma of the error at each amplitude, 1.21 to 1.22 mV, comes from t
 stopped with a time step too small and gave no figure. The same sigma is applied at every corner, because the
 mismatch run covers tt only. Every bound is within the ±15 mV of the peak error.
 
-The model's droop is the hold's net DC current at each temperature over 1 ms. At 70 C the droop testbench reads
-2.04 mV at tt and 1.72 mV at ss_cold, more than the model's DC current gives; the difference is not explained
-and goes with the open question of the extracted core's hold-port current in the design notes. At ff_hot the
-testbench's 3.80 mV and the model's 4.21 mV for the 50 mV hold agree in sign and size.
+The model's droop is the hold's net DC current at each temperature over 1 ms. The droop testbench on that
+commit read 2.04 mV at tt and 1.72 mV at ss_cold, more than the model's DC current gave, because those runs found
+their operating point by source stepping, which leaves false leakage in the transient. With direct operating
+points the testbench reads 0.47 and 0.25 mV on commit aec6d96. At ff_hot the testbench's 4.08 mV and the model's
+4.21 mV on commit a85f12c for the 50 mV hold agree in sign and size. These records were not made again for the
+revised comparator.
 
 Typical curves
 --------------
 
 The curves are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the values of the
-``make test`` run on commit a85f12c and the ``make model-records`` run on the same commit. The test-read curve
+``make test`` run on commit a85f12c and the ``make model-records`` run on the same commit, before the
+comparator's revision, and were not drawn again for it. The test-read curve
 reruns that run's testpin deck at tt with its waveforms written out. The layout picture is drawn by
 ``layout/plot.py`` (``make plot``).
 
@@ -383,7 +419,7 @@ reruns that run's testpin deck at tt with its waveforms written out. The layout 
 .. figure:: core_layout.png
 
    The drawn core: comparator, charge-current source, charge device with its replica, cascode and mirror,
-   lockout and S1, 6389 um2.
+   lockout and S1, 6752 um2 (``make plot`` on commit aec6d96).
 
 Control logic
 -------------

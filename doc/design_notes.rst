@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix.
+Each entry is a design failure met while building the detector, with its cause and the fix.
 
 Pull-downs on test and preset
 -----------------------------
@@ -189,29 +189,36 @@ release, broken charge loop and the holding operating point, each at the three c
   sink adds 0.875 times the pair's differential current to the first stage's current into the Miller capacitor.
 * The clamp on the first stage is 4 um by 1 um instead of 1 um by 2 um. At eight times the W/L its Vgs is
   about nU_T ln 8, or 75 mV, lower, so the first stage rests closer to the level at which the pull-up lets go,
-  and the sense device's drain sits 0.11 V (ss_cold) to 0.30 V (ff_hot) above the tail while holding, which
-  restores the 0.1 V of that requirement.
+  and the sense device's drain sits 0.20, 0.09 and 0.30 V above the tail while holding a 300 mV peak at tt,
+  ss_cold and ff_hot (droop testbench), against 0.02 V at ss_cold before. At ss_cold, with the hold at 0.91 V
+  on a 1.08 V supply, the 0.1 V of that requirement is missed by 10 mV. The sense gate draws 0.30 pA there,
+  so the shortfall stands.
 
 The estimate below was worked for the chosen variant before the core was drawn again. It gives 0.03 V at the first stage against 0.2 pF (6 fC), and about 0.29 V of the charge
 gate's swing left after vin crosses (0.165 V of it is taken before, by the sink) against 0.17 pF (49 fC), so
 about 55 fC against 23 fC available at a 3 mV overdrive with the sink's share counted. With the available charge
 growing as d to the power 1.5, the error should settle near 5 mV. The block transient does better than that
-estimate: -2.38, -0.13 and -1.81 mV at tt, ss_cold and ff_hot, with the first stage swinging 0.050, 0.067 and
-0.020 V and the charge gate starting down about 1 us before the crest, when d is -54 mV (tt). The gate charge of
-the pull-up in weak inversion was overestimated.
+estimate: -2.80, -1.54 and -1.55 mV at tt, ss_cold and ff_hot. In the variant with the longer zero resistor
+(below), which reads -2.38, -0.13 and -1.81 mV, the first stage swings 0.050, 0.067 and 0.020 V and the charge
+gate starts down about 1 us before the crest, when d is -54 mV (tt). The gate charge of the pull-up in weak
+inversion was overestimated.
 
 The limits that the plan lists were checked on the revision:
 
 * The sink rises only while vin is near or above the hold. The tail is unchanged at 1 uA, so the sense device's
   current in hold, and its gate current, do not grow.
 * Nothing regenerates, since the sink follows the pair's current without any path back into the pair.
-* The charge gate's off level in hold stays within 1 mV of the replica's gate. With the hold 50 mV above a
-  stopped input, as in the 50 mV case of the droop testbench, the sink is partly on and the gate sits 26 to
-  47 mV below its off level, which adds 6.9 pA into the hold at ff_hot, 70 C (block operating point).
+* The charge gate's off level while holding a 300 mV peak stays within 0.83 mV of the replica's gate. With the
+  hold 50 mV above a stopped input, as in the 50 mV case of the droop testbench, the sink is partly on and the
+  gate sits 36.6, 50.5 and 21.6 mV below its off level at tt, ss_cold and ff_hot, where the core's hold port
+  carries +2.0, +0.8 and +1.2 pA into the hold at 70 C.
 * Supply: the sink's mirror branch adds a quarter of the vin-side current, and with the sink off between
   crests the core with its bias draws 2.60 uA on average under a 300 mV, 100 kHz input at tt, against 3.56 uA
-  before.
-* The charge loop's margin from 0.1 uA to the full current is 74 to 93 degrees at every corner (block AC).
+  before (block transient). The whole part draws 6.72 uA idle at tt, where vin and the hold both sit at the
+  common mode and the sink is half on, and 5.58 uA with the 300 mV, 100 kHz input running (supply).
+* The charge loop's margin from 0.1 uA to the full current is 60.8 to 90.7 degrees over the corners with the
+  core extracted. Below 0.1 uA it is 20.6 to 61.3 degrees, and with the loop closed at 1 to 30 nA a 1 mV step
+  of vin overshoots the hold by 0.47 mV at worst (chargestep, ff_hot).
 
 A zero resistor of twice the length (912 um) read better in the schematic block transients (envelope ramp
 -2.4, -0.1 and -1.8 mV), but not with the drawing. With the core extracted the crest release read +21.2 mV at tt
@@ -229,6 +236,39 @@ strengthens the pull-up, left the sense device with 3 mV across it at ss_cold. A
 square with 1368 um of rhigh reached -1.3 to -1.8 mV on the envelope ramp but overshot the crest release by
 17.7 mV at ff_hot. Sinks of 2 and 4 times the vin-side current overshot the crest release by 4.6 and 22.9 mV at
 ss_cold, and 1.5 times left the envelope ramp at -3.5 mV at tt, so 1.75 times sits between them.
+
+In the whole circuit the envelope testbench reads -3.02 to +2.24 mV at tt, -1.92 to +1.69 mV at ss_cold and
+-1.91 to +3.26 mV at ff_hot at 100 kHz, and +1.59 to +1.96, +1.61 to +4.78 and +2.05 to +7.83 mV at 10 kHz
+(``make test`` in a clean clone of commit aec6d96, core extracted). The row's ±8.6 mV holds at every corner.
+The 3 mV of the dynamic term holds at 100 kHz but for ff_hot's step from 30 to 50 mV (+3.26 mV), and at
+10 kHz only at tt. There are two causes. At ff_hot the buffer's input gate pushes about 31 pA into a hold near
+0.65 V (droop testbench), and over the 30 periods of a 10 kHz case that lifts the hold by several mV, which the
+detector cannot remove. The same current gives peak1k its +12.9 mV at ff_hot. At ss_cold the 300 mV cases read
+about +4.8 mV, because the sink starts the charge gate down while vin is still below the hold, and at 10 kHz
+vin stays close to its crest long enough for the charge device to pass some current before the crossing. The
+same lead shows in peak10k, whose 300 mV point at ss_cold reads about 3 mV above its other points (inl
+1.19 mV).
+
+Three attempts on the 10 kHz lead were made in block transients with the drawn wiring added (47 fF on the
+first stage, 22 fF on the gate, 25 fF on lead):
+
+* A fixed 0.05 uA taken from the sink's mirror, so the sink stays off until the vin side carries 0.2 uA:
+  +0.84 to +1.21 mV at 10 kHz, but -3.18 to -4.91 mV on the 100 kHz ramp and +6.61 mV on the crest release at
+  tt.
+* 0.025 and 0.035 uA taken instead: +1.2 to +2.6 mV at 10 kHz, -2.3 to -4.2 mV at 100 kHz, and +8.2 and
+  +8.4 mV on the crest release at tt.
+* A clamp of 8 um and of 16 um by 1 um, which raises the sense device's drain: the 10 kHz ramp at ss_cold
+  still read +4.8 mV.
+
+Each moved the error from one frequency to the other, so the sink without an offset current was kept, and the
+3 mV target stays missed at 10 kHz at ss_cold and ff_hot. The buffer's gate current at ff_hot is a finding of
+the buffer (R21) and is left to its revision.
+
+The comparator's gain near the trip, from the model testbench's DC sweep of the core, is 58.8, 59.3 and
+53.2 dB at tt, ss_cold and ff_hot, under the 60 dB of the plan, against 65 to 67 dB before. The small pull-up
+and the sink, which now follows the pair, lower the second stage's gain. The spread of the charge device's
+turn-on level over that gain costs 0.07, 0.01 and 0.30 mV in the model's error budget, which the error budget's
+1 mV for the trip spread still covers.
 
 The comparator is still the circuit that the specification names. The pair's loads are a diode-connected PMOS
 and its mirror, and the clamp on the first stage is an NMOS from vdd whose gate is the output. It acts only in
@@ -263,13 +303,14 @@ it is estimated by hand below. With the fix, testpin at ff_hot read -0.47 mV wit
 with tp at 0.89 V over the 60 us after test rises, which is the droop of that corner over 60 us (signoff sim,
 schematic, before the droop repair).
 
-The well's junction to the substrate is not simulated. The n-well of an 8 um by 0.4 um hv PMOS with the kit's
+The well's junction to the substrate was not simulated at first. The n-well of an 8 um by 0.4 um hv PMOS with the kit's
 enclosures is some 30 um2. The kit's diode models for its n+ to substrate junction give saturation currents of
 about 1e-18 A/um2 at 27 C, which at 70 C puts the well in the femtoampere range. The same models carry a
 soft-breakdown term, fitted in reverse bias, that alone gives 7 pA/um2 at 0.9 V (0.2 nA for 30 um2 of n+ at
 ff_hot, 70 C, in an operating point of the antenna diode). Whether a junction of the lightly doped well follows
 that term is not settled by the kit's documents, so the well's leakage stays an open risk of this fix, recorded
-in the design review (R12).
+in the design review (R12). It is now simulated on the hold by the kit's deep n-well diode at the
+drawn 68.4 um2 of S1's two wells (see S1's well junction on the hold).
 
 Hold coupled into the leakage mirror in the first drawing
 ---------------------------------------------------------
@@ -287,45 +328,60 @@ the mirror's nets.
 The core's hold port, extracted
 -------------------------------
 
-With the redrawn core extracted, the droop testbench at 70 C still finds the core's hold port drawing 7.4 pA at
-tt and 8.5 pA at ss_cold after a 300 mV acquisition (it supplies 1.8 pA at ff_hot), where the schematic core
-draws under 0.5 pA. The redrawn tracks keep the hold's coupling to replica and leak at 0.75 and 0.43 fF, and a
-short deck of bias and core with the hold stepped from 0.6 to 0.9 V reads the extracted and schematic cores
-within 0.35 pA of each other 1.2 ms after the step. The droop row holds (2.04 and 1.72 mV), and the cause of the
-difference in the whole circuit is not found yet.
+With the redrawn core extracted, the droop testbench at 70 C found the core's hold port drawing 7.4 pA at tt and
+8.5 pA at ss_cold after a 300 mV acquisition, where the schematic core drew under 0.5 pA, and the cause was not
+found at the time. Both runs had found their operating point by source stepping (see Operating points found
+by source stepping), which leaves a conductance of about 1 pS on every node of the kit's compiled devices in
+the transient. With the operating point found directly, the port carries +0.71, -0.30 and +3.25 pA into the
+hold at tt, ss_cold and ff_hot (``make test`` in a clean clone of commit aec6d96, core drawn again), and the
+droop row reads 0.47, 0.25 and 0.39 mV after the 300 mV acquisition.
 
 Extracted crest release
 -----------------------
 
-With the core extracted, the reset released at a crest reads +7.8 mV at tt and +4.4 mV at ss_cold, against
--1.0 and -1.7 mV for the schematic core (function testbench), and the first 100 kHz peak comes out 3.1 and
-3.9 mV low instead of 1.0 and 2.3 mV. The drawing adds 441 fF of wiring capacitance to the core (pex of
-signoff/core.toml), and which of it moves the crest release was not traced. The function rows hold.
+With the core extracted, the reset released at a crest read +7.8 mV at tt and +4.4 mV at ss_cold, against
+-1.0 and -1.7 mV for the schematic core (function testbench). The drawing ran every unshielded track in name
+order, so the charge gate sat beside lead (20.2 fF) and leak beside s1 (3.9 fF). The tracks of hold, gate, lead
+and leak were then shielded by quiet tracks, and with the second cut of the comparator the crest release read
+-0.22 mV extracted against -0.98 mV schematic at tt. A first shielded drawing read +17.8 mV: the shields had
+raised the gate's capacitance to the quiet nets from 25 to 101 fF, and the crest release moves by about
++4 mV for each 25 fF there. The gate's tracks were shortened by moving the second stage's devices into one
+row beside the match row.
+
+The revised comparator made the first stage the sensitive node, because it no longer carries the old pull-up's
+gate. Its 47 fF of wiring, with 5.2 fF to sense and 4.4 fF to the sink's gate, made the crest release read
++4.05 mV extracted against +1.47 mV schematic at tt. The first stage is now shielded as well, and lead is not,
+because the pair's drains interleave (ABBA) and the drops of lead and of the first stage cannot both be kept
+between quiet tracks in the channel under the pair. Gate's coupling to lead is 0.07 fF, and lead's largest
+coupling is 2.6 fF, to the pair's tail. The sink's mirror sits in the row of the charge-current source,
+because in the second stage's row lead and gate cross, and beside the comparator's loads the row grows past
+the latch-up reach of its taps. The crest release now reads +2.95, +4.57 and +2.33 mV extracted against +1.47,
++4.05 and +3.01 mV schematic at tt, ss_cold and ff_hot (``make test`` and ``signoff sim ... function
+--schematic`` in a clean clone of commit aec6d96). The drawn core is 6752 um2.
 
 Operating point of the mismatch samples
 ---------------------------------------
 
-In the clean-clone `signoff run`, the operating point of four of the five tt samples of peak10k failed gmin
-stepping. Three converged by source stepping and sample 4 only by ngspice's transient operating point, which
-signoff notes. The bench starts with rst high, which fixes every output of control, and 20 us of reset
-bring the hold to the common mode before the first burst. Sample 4 is also the worst sample at ss_cold and
-ff_hot, where its operating point converged by gmin stepping, so its error of -4.79 mV at tt is put down to
-its mismatch. The convergence itself is not mended.
+In the clean-clone `signoff run` of the second cut, the operating point of four of the five tt samples of
+peak10k failed gmin stepping. Three converged by source stepping and sample 4 only by ngspice's transient
+operating point. Every whole-circuit testbench now gives the analog nets (hold, g, the core's and the buffer's
+internal nets) their reset levels as ``.nodeset``, and all five samples at every corner converge without source
+stepping. In the 50-sample run of ``make montecarlo`` on commit 3d321ab, sample 28 stopped with a time step too
+small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. That run was not repeated
+on this revision.
 
-In the 50-sample run of ``make montecarlo`` (peak10k at tt, core extracted), sample 28 stopped with a time step
-too small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. The other 49 samples
-ran. This convergence failure is not mended either.
-
-Lockout fault no longer caught
-------------------------------
+Lockout fault
+-------------
 
 The planted fault that ties the lockout's gate to vdd was caught on the first cut by the crest release of the
-function testbench (+36.1 mV at tt). With the second cut of the comparator the charge device's pull against S1
-and S2 through a reset leaves every held figure near its value: the function testbench read +2.9 mV on the crest
-release with the fault against -1.0 mV without it (tt, schematic), and the reset level at 240 us was the same to
-0.02 mV. No gated figure catches the fault, so it stays in ``signoff/pending`` as a listed miss. A circuit fault
-in the core now patches the drawing script as well as the netlist, because every row simulates the extracted
-core: the fault s1_well_on_guard does so and is caught by the test_read_entry row.
+function testbench (+36.1 mV at tt). With the second cut of the comparator no gated figure caught it: the
+crest release read +2.9 mV with the fault against -1.0 mV without it, and the level read at 240 us, after the
+100 kHz reset, was the same to 0.02 mV. In the crest-release reset, with the 300 mV input running, the
+faulted hold swings from 0.600 to 0.741 V each period. The function testbench now reads the hold against vcm
+1 us before rst falls in that reset (reset_mv), which the own row reset_level holds within ±2 mV: +0.003,
++0.066 and +0.001 mV at tt, ss_cold and ff_hot without the fault, and the fault fails the row (``make test`` on
+commit aec6d96). A circuit fault in the core patches the drawing script as well as the netlist, because every
+row simulates the extracted core.
 
 Mismatch spread read from the run logs
 --------------------------------------
@@ -430,3 +486,42 @@ the hold's net current flows into the node (the buffer's input gate), and the de
 the current acts from the first crest to the read. The first model gave +0.68 mV at 1 kHz and 50 mV at ff_hot
 against +8.0 mV for the peak1k testbench. Counting a current into the hold from the first crest, it gives
 +9.1 mV there (``make model-records``).
+
+Operating points found by source stepping
+-----------------------------------------
+
+When gmin stepping fails, ngspice finds the operating point by source stepping, and the transient after it
+carries about 1 pS to ground from every node of the kit's compiled devices. droop at tt and ss_cold, chargeloop
+at tt and the five peak10k samples at tt ran this way, and droop read 2.04 and 1.72 mV where a direct operating
+point gives 0.36 and 0.19 mV (R25 in the design review). Every whole-circuit testbench now gives the analog nets their reset levels as
+``.nodeset``. Values inside the core are plain numbers, because a braced value on a net that does not exist
+stops ngspice with a syntax error, where a plain one is only warned of. The decks that break the charge loop
+(chargeloop, chargestep and the model's core_ac and noise) converge only with gmin at 1e-15 S. Each deck
+testbench now runs ``scripts/opcheck.py`` after ngspice, which fails the run if its log shows source stepping,
+and the model testbench checks its own runs the same way. In ``make test`` on commit aec6d96 no run stepped.
+
+S1's well junction on the hold
+------------------------------
+
+S1's PMOS has its two n-wells on the hold, 68.4 um2 in all as drawn, and the kit's MOS models carry no well
+junction. The top level puts the kit's deep n-well to substrate diode on the hold for each well, sized from
+the drawing (about 0.6 pA at 0.9 V and 70 C). Each SPICE diode puts gmin across its junctions, and the two
+instances hold eight of them, which at the default 1e-12 S would draw about 7 pA from the hold against the
+junctions' own 0.6 pA. The top level therefore sets gmin to 1e-15 S.
+
+Bias legs that drove nothing
+----------------------------
+
+The bias block made pcasc, which drove nothing, and ncasc, which cascoded only its own reference diode. Both
+legs are removed, with the reference cascode. The idle supply at tt fell from 6.86 to 6.26 uA with the second
+cut of the comparator (supply, core extracted). With the revised comparator it is 6.72 uA.
+
+Buffer headroom at a 1.08 V supply
+----------------------------------
+
+At 0.9 V in and a 1.08 V supply, the buffer's input pair sits 12, 18 and 5 mV below its saturation voltage at
+tt, ss_cold and ff_hot (taken as 4 kT/q), and its output cascode has 39, 52 and 19 mV of margin (loop
+testbench, with vdd set to 1.08 V at each corner). At 1.2 V and 1.32 V the pair has 104 and 228 mV. The gain
+at 0.9 V is still 62.0 dB at ss_cold, where the supply is 1.08 V, and the test-pin and buffer-offset rows are met
+there, so the headroom stands. Restoring it would need PMOS loads with a smaller Vsg or a pair with a larger
+Vgs, and neither was tried. This is left to the buffer's revision.

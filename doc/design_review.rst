@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it and saw only the
 specification and the plan. Each finding below came with a failing case worked by hand, and the plan was
 changed before design began. Findings R10 to R22 came from a review of the first cut, which was simulated, and
-from a review of the revised plan; cases C1 to C3 of a second review of the plan appear among them. The last column names the testbench and the figure it prints. Where no
+from a review of the revised plan; cases C1 to C3 of a second review of the plan appear among them. Findings
+R23 to R34 came from a review of the built detector, simulated, and R35 to R39 from a review of the plan as
+revised after it. The last column names the testbench and the figure it prints. Where no
 run covers a finding yet, the row says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -22,8 +24,10 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - high
      - The mirror is sg13_hv NMOS, and the replica drain is held near the hold voltage by an hv cascode.
      - ``droop`` prints ``droop_mv`` at 70 C at every corner and the current of the core's hold port,
-       which carries the charge device, the sink and S1 together: +1.8 pA at ff_hot and -7.4 pA at tt
-       after a 300 mV acquisition, core extracted (row droop, 2.04, 1.72 and 3.80 mV).
+       which carries the charge device, the sink, S1 and its well together: +0.71, -0.30 and +3.25 pA into
+       the hold at tt, ss_cold and ff_hot after a 300 mV acquisition, core extracted (row droop, 0.47,
+       0.25 and 4.08 mV at worst). The earlier -7.4 pA at tt came from an operating point found by source
+       stepping (R25).
    * - R2
      - Reset at ss_cold from 0.9 V through an hv PMOS whose well is at vdd leaves the hold at 0.63 to
        0.74 V after 100 us, so the next 50 mV reading is 40 to 90 mV high.
@@ -40,10 +44,11 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - Comparator gain of at least 60 dB near the trip, a PMOS source that bounds the charge current, and
        a compensated charge loop with at least 45 degrees of margin.
      - ``chargeloop`` prints ``phase_margin_deg`` at 0.1 uA, 1 uA and 50, 80 and 95% of the source's full
-       current (row charge_loop, at least 53.9 degrees, core extracted). ``function`` reads the 100 kHz
-       burst. ``step100k`` runs to 1 ms with the input present and prints ``creep_mv`` (under 0.3 mV). The
-       comparator's gain was read from block decks (65 to 67 dB at tt and ff_hot, 70 C); no testbench of
-       the project prints it yet.
+       current (row charge_loop, at least 60.8 degrees, core extracted). ``function`` reads the 100 kHz
+       burst. ``step100k`` runs to 1 ms with the input present and prints ``creep_mv`` (-0.33 to +0.03 mV).
+       The model testbench prints the comparator's gain from its DC sweep: 58.8, 59.3 and 53.2 dB at tt,
+       ss_cold and ff_hot, under the 60 dB of the fix since the comparator's revision for R23 (design
+       notes).
    * - R4
      - With unequal branch drain voltages the buffer's systematic offset is 2 to 4.5 mV at 0.9 V at
        ss_cold, and tp is read against the hold node.
@@ -69,9 +74,10 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        ff_hot the charge device leaked 1.55 times the replica.
      - medium
      - The charge gate sits within 2 mV of the replica gate in hold.
-     - ``droop`` prints ``gate_gap_mv``, the charge gate below the replica gate while holding at 70 C:
-       1.85 mV at ff_hot and 2.2 and 2.6 mV at tt and ss_cold after a 300 mV acquisition, 2.6 to 4.5 mV
-       after a 50 mV one, so the 2 mV of the fix holds only at ff_hot, where the leakage is largest.
+     - ``droop`` prints the charge gate below the replica gate while holding at 70 C: 0.47, 0.27 and
+       0.83 mV at tt, ss_cold and ff_hot after a 300 mV acquisition. After a 50 mV one, with the hold 50 mV
+       above the stopped input, the comparator's sink is partly on and the gap is 36.6, 50.5 and 21.6 mV,
+       so the fix holds only for a hold well above the input.
    * - R7
      - Floating test and preset pins leave the decode unknown, can park the part in preset, and draw 4 to
        7 uA of crossover current each.
@@ -105,7 +111,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        in weak inversion.
      - ``droop`` prints each block's current into the hold at 70 C (zero-volt sources at the sense port,
        the core's hold port and the buffer's input): at ff_hot after a 300 mV acquisition the sense gate
-       draws 1.6 pA, the buffer's gate 5.3 pA and the total is 5.1 pA. Row droop: 2.04, 1.72 and 3.80 mV.
+       draws 1.0 pA, the buffer's gate 5.7 pA and the total is 3.5 pA. Row droop: 0.47, 0.25 and 4.08 mV at
+       worst, the last after a 50 mV acquisition, where the buffer's gate pushes 31.3 pA into the hold.
    * - R12 (C1)
      - Entering test read with tp at 0 V pulls out and g down and the hold loses charge, while the test_pin
        row compares tp with the hold after the loss.
@@ -123,9 +130,10 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - medium
      - A quarter copy of the charge current feeds the comparator's load diode, so the charge current falls
        off before the hold reaches vin, with the Miller capacitor and the copy sized together.
-     - ``function`` prints ``error_mv`` for the 100 kHz burst and for the reset released at a crest: at most
-       +0.02 mV at 100 kHz, and +7.8, +4.4 and +1.4 mV at the crest at tt, ss_cold and ff_hot with the core
-       extracted (-1.0, -1.7 and +2.3 mV with its schematic). Rows function_typical and function.
+     - ``function`` prints ``error_mv`` for the 100 kHz burst and for the reset released at a crest: +0.53,
+       +2.20 and +1.87 mV at 100 kHz, and +2.95, +4.57 and +2.33 mV at the crest at tt, ss_cold and ff_hot
+       with the core extracted (+1.47, +4.05 and +3.01 mV with its schematic). Rows function_typical and
+       function.
    * - R14 (C3)
      - The buffer's random offset breaks the 2 mV test-pin limit at 3 sigma while test_pin runs without
        mismatch.
@@ -138,7 +146,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - medium
      - The charge-current copy of R13 closes a local loop round the comparator, and the hold clamp has no
        path from the mirror node into first, which removed a latched state at high charge current.
-     - ``chargeloop`` up to 95% of the source's full current at every corner: 65.9, 72.1 and 53.9 degrees
+     - ``chargeloop`` up to 95% of the source's full current at every corner: 70.1, 76.6 and 60.8 degrees
        at worst, core extracted (row charge_loop, and the same row of signoff/core.toml).
    * - R16
      - Buffer gain 43 dB at ss_cold near 0.9 V.
@@ -159,9 +167,9 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - high
      - An NMOS follower from vdd, driven by the comparator's output, holds first a Vgs below vdd while the
        output is high.
-     - ``droop`` prints ``sense_vgs_v`` and ``sense_vds_v`` at 70 C after a 300 mV acquisition: Vds 0.10 V
-       at tt and 0.21 V at ff_hot, but 0.02 V at ss_cold, where 1.08 V leaves no room above a 0.9 V hold.
-       The sense gate still draws only 6.1 pA there.
+     - ``droop`` prints the sense device's Vgs and Vds at 70 C after a 300 mV acquisition: Vds 0.20, 0.09
+       and 0.30 V at tt, ss_cold and ff_hot with the wider clamp of the comparator's revision, against 0.02 V
+       at ss_cold before. The sense gate draws 0.30 pA there.
    * - R19
      - No value of S5 serves while S3 ties g to out in test read.
      - high
@@ -183,7 +191,123 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - A held overshoot decays only by droop, settling was taken against out at 1 ms, and chargeloop stopped at
        1.9 uA.
      - medium
-     - Settling against a second detector fed 300 mV from reset in the same deck; chargeloop up to 95% of
-       the full current it measures.
-     - ``step100k``: 7.7, 7.4 and 7.7 us at tt, ss_cold and ff_hot (row settling). ``chargeloop`` prints
-       ``full_charge_ua``: 3.38, 3.45 and 3.51 uA.
+     - Settling against out's own level at the end of the record (see R29); chargeloop up to 95% of the full
+       current it measures.
+     - ``step100k``: 7.83, 7.89 and 7.59 us at tt, ss_cold and ff_hot (row settling). ``chargeloop`` prints
+       ``full_charge_ua``: 3.35, 3.42 and 3.48 uA.
+   * - R23
+     - The hold does not follow an amplitude that rises over many periods, or steps up by a few mV without a
+       reset, at 100 kHz: it reads 13 to 14.5 mV under the peak, because the comparator cannot turn the
+       charge device on within a short crest overdrive.
+     - high
+     - A small pull-up, a smaller Miller capacitor, a second-stage sink that follows the vin side of the pair
+       and a wider clamp on the first stage cut the charge to move before the charge device conducts
+       (design notes, with the hand calculation).
+     - ``envelope`` at 100 kHz and 10 kHz (ramps over 20 periods to 300 and 50 mV, steps of 20 and 3 mV
+       without reset), own row envelope within ±8.6 mV: -3.02 to +3.26 mV at 100 kHz and +1.59 to +7.83 mV
+       at 10 kHz over the corners, core extracted. The 3 mV design target is missed at 10 kHz at ss_cold
+       (+4.78 mV) and ff_hot (+7.83 mV) and by 0.26 mV at 100 kHz at ff_hot; the attempts are in the design
+       notes. The model's large-signal comparator term is later work.
+   * - R24
+     - Below 0.1 uA of charge current the charge loop had 9.4 to 42.7 degrees at 1 and 10 nA.
+     - medium
+     - The locked row judges from 0.1 uA up (R37), and the loop at 1 to 30 nA is shown harmless.
+     - ``chargeloop`` prints ``low_current_margin_deg`` at 1, 3, 10 and 30 nA: 20.6 to 61.3 degrees, core
+       extracted. ``chargestep`` closes the loop at those currents and steps vin by 1 mV: the hold
+       overshoots by 0.47 mV at worst (ff_hot, 1 and 3 nA), own row charge_low_current within 0.5 mV.
+   * - R25
+     - Operating points found by source stepping leave about 1 pS to ground on every node of the kit's
+       compiled devices, so droop at tt and ss_cold, chargeloop at tt and peak10k at tt read false leakage.
+     - high
+     - Nodesets on the analog nets of every testbench, gmin of 1e-15 S where diodes sit on the hold and in
+       the broken-loop decks, and a check after every run.
+     - ``scripts/opcheck.py`` runs after every deck testbench and fails a run whose log shows source
+       stepping, and the model testbench checks its own runs the same way. droop now reads 0.47, 0.25 and
+       4.08 mV at worst against 2.04, 1.72 and 3.80 mV before.
+   * - R26
+     - The drawing ran unshielded tracks side by side: gate beside lead (20.2 fF), leak beside s1 (3.9 fF),
+       so the crest release read +7.9 mV extracted against -1.0 mV schematic and s1 kicked leak below 0 V.
+     - high
+     - hold, gate, leak and the comparator's first stage are shielded by quiet tracks, and the drawing
+       script fails when any other net comes within 0.8 um of them.
+     - ``function`` crest release extracted against schematic: +2.95 against +1.47, +4.57 against +4.05 and
+       +2.33 against +3.01 mV at tt, ss_cold and ff_hot. ``droop`` prints ``leak_min_v`` through each reset
+       release: 0.026 V at worst (tt). signoff/core.toml passes DRC and LVS.
+   * - R27
+     - No row bounded the reset level, so the undriven lockout (hold at 0.741 V in reset) was not caught.
+     - medium
+     - An own row for the reset level, with the lockout fault aimed at it.
+     - ``function`` prints ``reset_mv`` (see R38), own row reset_level within ±2 mV: 0.003, 0.066 and
+       0.001 mV. The planted fault lockout_undriven fails the row.
+   * - R28
+     - The interlocks depend on gate delays under skewed pin changes.
+     - high
+     - Each switch waits on its partners' requests as well as their states.
+     - Not covered yet: the decode and the logic testbench with skewed pins are later work.
+   * - R29
+     - Settling against a second detector hides a fault or a tail that both share.
+     - medium
+     - Settling against out's own level at the end of the record, with no figure unless out ends within
+       15 mV of the input's peak; the second detector is a printed cross-check.
+     - ``step100k`` (row settling, 7.59 to 7.89 us), ``tests/test_settling.py`` with a shared creep and a
+       dead detector.
+   * - R30
+     - The flow times the state detectors with twelve pins cut.
+     - medium
+     - The routed netlist timed as it is.
+     - Not covered yet: later work on the flow.
+   * - R31
+     - The model misses the comparator's large-signal delay and compares unlike things.
+     - medium
+     - A large-signal comparator term and like compared with like.
+     - Not covered yet: later work on the model. The model still agrees with the revised comparator
+       (model_agreement -0.25, -0.29 and -0.33 mV).
+   * - R32
+     - The part covers about 39,000 um2.
+     - medium
+     - Later revision of the buffer and the macro.
+     - Not covered yet. The drawn core is 6752 um2 (signoff/core.toml).
+   * - R33
+     - The sense device has 0.02 to 0.03 V across it while holding, the buffer's pair and cascode have little
+       headroom, and two bias legs drive nothing.
+     - low
+     - The wider clamp raises the sense device's drain, 10 mV short of 0.1 V at ss_cold, and the unused legs
+       are removed. The buffer's headroom at 1.08 V stands, with its cost recorded in the design notes.
+     - ``droop`` prints the sense device's Vds (0.09 V at ss_cold, see R18). ``loop`` prints the buffer's
+       pair and cascode margins at 0.9 V in: at 1.08 V the pair sits 5 to 18 mV below its saturation
+       voltage at every corner. ``supply``: 6.86 uA at tt before the legs were removed and 6.26 uA after,
+       with the second cut of the comparator.
+   * - R34
+     - S1's n-well on the hold has a junction to the substrate that no model carries.
+     - low
+     - The kit's deep n-well diode stands in for it on the hold, at the drawn 68.4 um2.
+     - Every whole-circuit testbench and the model's hold-current deck (0.62 pA at 0.9 V and 70 C).
+   * - R35
+     - An envelope row at ±15 mV would pass the unchanged design.
+     - high
+     - The row's limit is 15 - 6.4 = 8.6 mV on nominal runs, with 3 mV as the dynamic term.
+     - Own row envelope (see R23).
+   * - R36
+     - The charge the comparator must move is 26 to 39 times what its pair gives, and each way to close that
+       gap has a limit.
+     - high
+     - The chosen revision is worked by hand against the factor and its limits before the drawing.
+     - Design notes ("Comparator response to a small overdrive"). ``supply`` prints ``idd_running_ua`` with
+       a 300 mV, 100 kHz input: 5.58 uA at tt against 6.72 uA idle.
+   * - R37
+     - 45 degrees from 1 nA conflicts with a faster comparator.
+     - high
+     - The locked row judges from 0.1 uA up; below it the margins are printed and a transient shows the
+       hold's excursion.
+     - ``chargeloop`` and ``chargestep`` (see R24).
+   * - R38
+     - The reset level was read at an undefined instant.
+     - high
+     - reset_mv is the hold against vcm 1 us before rst falls in the crest-release reset, with out beside
+       it.
+     - ``function`` prints ``reset_mv`` and ``reset_out_mv`` (0.04, 0.14 and 0.02 mV); row reset_level.
+   * - R39
+     - The interlock rule named no pairs and could not be met as written.
+     - high
+     - The five pairs listed, skews in ns, rst unknown handled.
+     - Not covered yet: later work on the logic testbench.
