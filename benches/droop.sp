@@ -63,19 +63,8 @@ rtest testsrc test 1k
 rpreset presetsrc preset 1k
 cadc out 0 2p
 
-* the run starts in reset, with the switch lines and the analog nets near their reset levels
-* as in benches/harness.inc, so that the operating point is found without source stepping
-.nodeset v(xdut.s1)={vdd} v(xdut.s1b)=0 v(xdut.s2)={vdd} v(xdut.s2b)=0 v(xdut.s3)=0 v(xdut.s3b)={vdd}
-.nodeset v(xdut.s4)=0 v(xdut.s4b)={vdd} v(xdut.s5)=0 v(xdut.s5b)={vdd}
-.nodeset v(vdd)={vdd} v(iref)=0.3 v(vcm)=0.6 v(out)=0.6 v(tp)=0 v(test)=0 v(preset)=0
-.nodeset v(xdut.hold)=0.6 v(xdut.g)=0.6 v(xdut.nbias)=0.3 v(xdut.pbias)={vdd-0.5}
-.nodeset v(xdut.xcore.gate)=1.2 v(xdut.xcore.source)=1.2 v(xdut.xcore.lead)=0.9
-.nodeset v(xdut.xcore.leak)=0.08 v(xdut.xcore.replica)=0.6
-.nodeset v(xdut.xcore.xcomparator_first)=0.9 v(xdut.xcore.xcomparator_tail)=0.42
-.nodeset v(xdut.xcore.xcomparator_comp)=1.2
-.nodeset v(xdut.xbuffer.up)={vdd-0.3} v(xdut.xbuffer.down)={vdd-0.3} v(xdut.xbuffer.tail)=0.45
-.nodeset v(xdut.xbuffer.turn)=0.74 v(xdut.xbuffer.source_inner)={vdd-0.04}
-.nodeset v(xdut.xbuffer.turn_inner)={vdd-0.04} v(xdut.xbuffer.sink)=0.33 v(xdut.xbuffer.sink_inner)=0.33
+* the run starts in reset
+.include benches/reset_levels.inc
 
 * three periods at 10 kHz for each amplitude, then vin rests at the common mode
 .param f=10k t1=25u a1=0.3 t2=1385u a2=0.05

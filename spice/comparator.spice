@@ -17,13 +17,14 @@ xloadn first mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 * clamp on first
 * an nmos follower from vdd with its gate on the output. In hold the output sits at vdd, so it is
 * a diode from vdd that stops first a vgs below vdd; while charging the output is low and it lets
-* go. W/L 4 keeps that vgs small, so the sense device's drain stays 0.1 V above the tail at ss_cold
+* go. W/L 4 keeps that vgs small, which lifts the sense device's drain to about 0.1 V above the
+* tail at ss_cold
 xclamp vdd out first vss sg13_lv_nmos w=4u l=1u ng=1
 
 * second stage
-* the pull-up's gate is most of the charge that first must move before the output falls, so it is
-* small. The sink follows the vin side of the pair (1.75 times the diode current), so it is off in
-* hold and the output sits at vdd with the charge gate at the replica's level
+* a large pull-up's gate would be most of the charge that first must move before the output
+* falls, so it is small. The sink follows the vin side of the pair (1.75 times the diode current),
+* so it is off in hold and the output sits at vdd with the charge gate at the replica's level
 xpull out first vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xsinkcopy sinkd mirror vdd vdd sg13_lv_pmos w=5u l=2u ng=1
 xsinkdiode sinkd sinkd vss vss sg13_lv_nmos w=1u l=4u ng=1
