@@ -496,7 +496,10 @@ at tt and the five peak10k samples at tt ran this way, and droop read 2.04 and 1
 point gives 0.36 and 0.19 mV (R25 in the design review). Every whole-circuit testbench now gives the analog nets their reset levels as
 ``.nodeset``. Values inside the core are plain numbers, because a braced value on a net that does not exist
 stops ngspice with a syntax error, where a plain one is only warned of. The decks that break the charge loop
-(chargeloop, chargestep and the model's core_ac and noise) converge only with gmin at 1e-15 S. Each deck
+(chargeloop, chargestep and the model's core_ac and noise) converge only with gmin at 1e-15 S. With the
+revised core extracted, the first operating point of core_ac at tt still stepped in the first full run, and
+chargestep's did too before it had the lower gmin; core_ac now also gives the hold and sense its first level
+(0.65 V) as a nodeset. Each deck
 testbench now runs ``scripts/opcheck.py`` after ngspice, which fails the run if its log shows source stepping,
 and the model testbench checks its own runs the same way. In ``make test`` on commit aec6d96 no run stepped.
 

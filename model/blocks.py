@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -11,6 +10,7 @@ from itapek_model import CoreCurve, LoopPoint, ModelError, Parameters
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
 from opcheck import check_log as check_operating_point  # noqa: E402
+from settling import finite  # noqa: E402
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
@@ -73,12 +73,9 @@ def results(log, deck):
 
 def number(text, what):
     try:
-        value = float(text)
-    except ValueError:
-        raise ModelError(f"{what}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ModelError(f"{what}: {value} is not finite")
-    return value
+        return finite(text, what)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
 
 
 def table(path, columns):
