@@ -22,7 +22,7 @@ spice/control.spice is generated from the routed netlist. A Python model in mode
 term from block simulations. doc/datasheet.rst is the reference manual, with the curves.
 
 The figures below were made by `make test` (`signoff run signoff/itapek.toml`) on commit aec6d96 in a clean
-clone, and the clean-clone runs of commits bfde0be and f5d1674 gave the same figures. The core is extracted from
+clone, and the clean-clone runs of commits bfde0be, f5d1674 and a3beed9 gave the same figures. The core is extracted from
 its drawing, and bias, buffer, switches and control are simulated from their netlists. Every row runs nominal
 devices except peak_error (5 fixed-seed mismatch samples at each corner) and buffer_offset (30 samples at each
 corner, judged as mean and 3 sigma). The droop row runs at 70 C at every corner, and envelope at 100 kHz and at
@@ -83,8 +83,8 @@ has no large-signal term for the comparator, so it does not describe the envelop
 `make montecarlo` and `make crossings` were not run again for the revised comparator; their records in the
 datasheet and doc/crossings.rst are from commits a85f12c and 3d321ab.
 
-`bash .ci/run` took 507 s in a clean clone of commit f5d1674 on 8 cores with an empty HOME: `make` (the
-function testbench on the fresh clone), then `make test` in 451 s (pytest with 121 tests, the core's layout,
+`bash .ci/run` took 513 s in a clean clone of commit a3beed9 on 8 cores with an empty HOME: `make` (the
+function testbench on the fresh clone), then `make test` in 453 s (pytest with 121 tests, the core's layout,
 `signoff run` on signoff/core.toml and signoff/itapek.toml, both SIGNOFF PASS, with the planted faults).
 
 ## Commands
