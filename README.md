@@ -22,13 +22,13 @@ spice/control.spice is generated from the routed netlist. A Python model in mode
 term from block simulations. doc/datasheet.rst is the reference manual, with the curves.
 
 The figures below were made by `make test` (`signoff run signoff/itapek.toml`) on commit aec6d96 in a clean
-clone, and the clean-clone runs of commits bfde0be, f5d1674 and a3beed9 gave the same figures. The core is extracted from
-its drawing, and bias, buffer, switches and control are simulated from their netlists. Every row runs nominal
-devices except peak_error (5 fixed-seed mismatch samples at each corner) and buffer_offset (30 samples at each
-corner, judged as mean and 3 sigma). The droop row runs at 70 C at every corner, and envelope at 100 kHz and at
-10 kHz. In the netlist column, extracted means the extracted core with the other blocks from their netlists, and
-schematic a row on the buffer alone. The same figures are in the datasheet. Both configurations end in SIGNOFF
-PASS, and signoff/pending is empty.
+clone, and the clean-clone runs of commits bfde0be, f5d1674 and a3beed9 gave the same figures. The core is
+extracted from its drawing, and bias, buffer, switches and control are simulated from their netlists. Every row
+runs nominal devices except peak_error (5 fixed-seed mismatch samples at each corner) and buffer_offset (30
+samples at each corner, judged as mean and 3 sigma). The droop row runs at 70 C at every corner, and envelope at
+100 kHz and at 10 kHz. In the netlist column, extracted means the extracted core with the other blocks from
+their netlists, and schematic a row on the buffer alone. The same figures are in the datasheet. Both
+configurations end in SIGNOFF PASS, and signoff/pending is empty.
 
 | row (bench) | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
