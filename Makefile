@@ -37,17 +37,18 @@ signoff: layout
 # mismatch spread of the peak error, outside CI
 MONTECARLO_SAMPLES ?= 50
 
-montecarlo:
+montecarlo: layout
 	-signoff sim signoff/itapek.toml peak10k --corner tt --samples $(MONTECARLO_SAMPLES) --out build/montecarlo
 	$(PYTHON) scripts/montecarlo.py build/montecarlo --corner tt --samples $(MONTECARLO_SAMPLES)
 
-# model records over frequency, amplitude and temperature, and the 3 sigma error from
-# the mismatch run of make montecarlo, outside CI
+# model records, outside CI: the model against whole-circuit runs over 1 to 100 kHz, 50 to 300 mV
+# and two envelopes, its error map, droop over temperature, and the 3 sigma error from the
+# mismatch run of make montecarlo
 MODEL_CORNERS := tt ss_cold ff_hot
 
-model-records:
+model-records: layout
 	@for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/itapek.toml model --corner $$corner --out build/model_records/$$corner || exit 1; \
+		signoff sim signoff/itapek.toml modelrecords --corner $$corner --out build/model_records/$$corner || exit 1; \
 	done
 	$(PYTHON) model/records.py build/model_records --corners $(MODEL_CORNERS) \
 		--montecarlo build/montecarlo --samples $(MONTECARLO_SAMPLES)
@@ -56,7 +57,7 @@ model-records:
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := chargeloop loop bufferoffset testpin supply function
 
-crossings:
+crossings: layout
 	@for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			signoff sim signoff/crossings/itapek_crossings.toml $$bench --corner $$corner \
@@ -66,14 +67,15 @@ crossings:
 
 # the datasheet's curves, from the last make test and make model-records
 datasheet-plots:
-	$(PYTHON) scripts/datasheet_plots.py --values build/signoff/itapek/spec/values.csv \
+	$(PYTHON) doc/plots.py --values build/signoff/itapek/spec/values.csv \
+		--droop build/signoff/itapek/spec/droop \
 		--records build/model_records --testpin build/signoff/itapek/spec/testpin/tt \
 		--spiceinit build/signoff/itapek/spice --out doc
 
 # the control logic's transistor netlist, written again from a fresh flow run
 control-netlist:
 	$(PYTHON) flow/run.py --keep build/flow
-	$(PYTHON) scripts/control_netlist.py build/flow/6_final.v spice/control.spice
+	$(PYTHON) flow/control_netlist.py build/flow/6_final.v spice/control.spice
 
 clean:
 	rm -rf build

@@ -203,7 +203,7 @@ estimate: -2.80, -1.54 and -1.55 mV at tt, ss_cold and ff_hot. In the variant wi
 gate starts down about 1 us before the crest, when d is -54 mV (tt). The gate charge of the pull-up in weak
 inversion was overestimated.
 
-The limits that the plan lists were checked on the revision:
+The limits that the review of the comparator set were checked on the revision:
 
 * The sink rises only while vin is near or above the hold. The tail is unchanged at 1 uA, so the sense device's
   current in hold, and its gate current, do not grow.
@@ -265,7 +265,7 @@ Each moved the error from one frequency to the other, so the sink without an off
 the buffer (R21) and is left to its revision.
 
 The comparator's gain near the trip, from the model testbench's DC sweep of the core, is 58.8, 59.3 and
-53.2 dB at tt, ss_cold and ff_hot, under the 60 dB of the plan, against 65 to 67 dB before. The small pull-up
+53.2 dB at tt, ss_cold and ff_hot, under the 60 dB design target of the comparator, against 65 to 67 dB before. The small pull-up
 and the sink, which now follows the pair, lower the second stage's gain. The spread of the charge device's
 turn-on level over that gain costs 0.07, 0.01 and 0.30 mV in the model's error budget, which the error budget's
 1 mV for the trip spread still covers.
@@ -299,7 +299,7 @@ S1's PMOS now has its n-well on the hold node. The hold-side junctions are then 
 and a guard pulled low only reverse-biases the guard-side junction. Reset and preset keep the benefit of the
 earlier well: the well is at the source whenever the hold is discharged, so there is no body effect. The
 well's own junction to the substrate now hangs on the hold node; the kit's MOS model does not carry it, and
-it is estimated by hand below. With the fix, testpin at ff_hot read -0.47 mV with tp at 0.06 V and -0.39 mV
+it is estimated below from the kit's diode models. With the fix, testpin at ff_hot read -0.47 mV with tp at 0.06 V and -0.39 mV
 with tp at 0.89 V over the 60 us after test rises, which is the droop of that corner over 60 us (signoff sim,
 schematic, before the droop repair).
 
@@ -367,8 +367,10 @@ peak10k failed gmin stepping. Three converged by source stepping and sample 4 on
 operating point. Every whole-circuit testbench now gives the analog nets (hold, g, the core's and the buffer's
 internal nets) their reset levels as ``.nodeset``, and all five samples at every corner converge without source
 stepping. In the 50-sample run of ``make montecarlo`` on commit 3d321ab, sample 28 stopped with a time step too
-small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. That run was not repeated
-on this revision.
+small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. Its log shows that gmin
+stepping had failed and the operating point came from source stepping (sample 28 run again on that commit with
+``signoff sim --samples 28``). With the nodesets and the gmin of 1e-15 S that every testbench now has, sample 28
+finds its operating point directly and runs: MC_SAMPLE28.
 
 Lockout fault
 -------------
@@ -395,18 +397,22 @@ gave no figure and exits with an error when any is missing.
 Model against the transistors
 -----------------------------
 
-The model in ``model/`` sums the comparator's trip, the turn-on drive of the charge device over the comparator's
-gain, the charge loop's dynamic error, the injection as the comparator turns the charge device off, the droop
-over the read, the buffer's error and a noise bias. The dynamic term integrates the loop equation with the
-static charge current against the input difference, taken from a DC sweep of the core, and a lag set from the
-phase margin of the broken loop at each current. The DC sweep shows the loop as a transconductor of about
-66 uS above a trip of 1.6 to 2.4 mV (tt, hold 0.65 to 0.9 V, core extracted), because the quarter copy of the
-charge current in the comparator's load diode sets the current against the input difference.
+The first model read 0.58 to 0.73 mV below the whole circuit at 200 mV and 10 kHz (commit a85f12c), and 0.25 to
+0.33 mV below it after the comparator's revision (commit aec6d96). The whole difference arose at the first
+crest. The transistors' hold ended 1.07 mV under the crest at tt where the model's ended 1.78 mV under, because
+the comparator takes about 1 us after vin's crest to turn the charge device off, and a small-signal lag from
+the broken loop's phase margin does not describe a slew of the comparator's output. The model also added its
+noise estimate to a noiseless transient, took 10.0 pF for a node of 10.97 pF at tt, made good an outward
+leakage at every crest although the hold stood above the trip after the first one, integrated noise to a fixed
+bandwidth, and started its injection deck with the charge device off.
 
-At 200 mV and 10 kHz the model reads 0.58, 0.59 and 0.73 mV below the whole circuit at tt, ss_cold and ff_hot
-(``make test`` on commit a85f12c: model -2.00, -1.97 and -1.85 mV, transistors -1.42, -1.38 and -1.12 mV). The offset has the same sign at every corner and is not explained. The injection term is not its
-cause: the hold step as vin falls 100 mV is -0.24 mV at tt whether the fall takes 100 ns or 20 us, so it is
-charge moved by the input pair's switching and not a coupled edge.
+The loop's term is now read from crest transients on the real hold node: one from reset, and seven with the
+hold 20 mV below to 10 mV above the crest. At 200 mV and 10 kHz the charge device turns off 0.86, 0.81 and
+0.93 us after vin's crest (tt, ss_cold, ff_hot), with about 4.5 nA flowing at the crest. At 1 kHz the crest
+current is only 0.1 to 0.55 nA, under the 1 nA at which the delay is read, so no delay is found there. At
+100 kHz a hold 5 mV under the crest ends 4.25 mV under it (tt, 200 mV), and one 2 mV under is not charged at
+all, which is the shortfall that the envelope testbench shows. The other items were mended at their cause, and
+the noise bias stays a printed estimate. MODEL_AGREEMENT_SENTENCE
 
 Circuit fault for the model
 ---------------------------
@@ -416,7 +422,7 @@ in place of 2 um, moved the comparator's trip from about 2 mV to 0.3 to 0.6 mV a
 69 dB (comparator DC sweep at tt and ff_hot, schematic and drawing both patched). No row of the
 specification moves out of its limit with it, so it cannot be caught and was not kept. The planted fault is
 instead a finger dropped from one output mirror of the buffer, which moves the model's buffer term from
--0.01 to -2.60 mV at tt (the transistors move from -1.42 to -4.01 mV, and the model still agrees to -0.58 mV)
+-0.01 to -2.60 mV at tt on commit a85f12c (the transistors move from -1.42 to -4.01 mV, and the model still agrees to -0.58 mV)
 and is caught by the buffer_offset row at every corner, with a mean offset near -2.5 mV.
 
 Interlocks folded by synthesis
@@ -447,7 +453,7 @@ Hand-written control netlist
 
 The hand-written transistor netlist of the first cut showed 4 overlaps of S4 and S5 in gate-level copies with
 seeded delays (seed 1, reset to test read with rst falling as test rises) and 24 glitches of S4. It is replaced
-by the netlist that ``scripts/control_netlist.py`` writes from the flow's routed netlist, which shows none.
+by the netlist that ``flow/control_netlist.py`` writes from the flow's routed netlist, which shows none.
 
 Loops in the timing analysis
 ----------------------------
@@ -465,6 +471,36 @@ core areas are fixed. An input transition of 3.0 ns for the tester's 5 ns edges 
 tables, so the inputs have 2.5 ns. Port buffers sat outside the interlock loops, so a switch could start to
 close before the port it waited on had opened (up to 0.18 V on both gates of a forbidden pair in a transient at
 tt); the flow inserts none.
+
+Interlocks under pin skew
+-------------------------
+
+Each switch of the second RTL waited on the state of the switches it must not overlap, but not on their
+requests. With the pins changed apart, the decode passed through modes between the two states, and a switch
+could be requested again before its partner was seen open (R28): the previous RTL showed 1,579 overlaps in its
+synthesis copies and 1,839 in the routed netlist's when the logic bench changed two and three pins with skews of
+0 to 12 ns, and 142 glitches even in the RTL (logic bench on commit d5d12ad). Each pair that must never
+conduct together now has an arbiter of two grant gates. A switch claims its grants from the moment it is wanted
+until its driver has opened it again, so its partner waits on its request as well as its state. Two claims that
+arrive within a gate delay can leave both grants given for a moment, so a grant acts only through a clear gate
+that reads the claim, its own grant and the partner's at once, and a switch starts only when every clear is
+given. Each mode is decoded by one gate that reads every pin it depends on, so S5 sees no test read between
+normal and preset. The logic grew from 16 to 61 cells, and the die shrank from 95 um by 95 um to 32.6 um by
+31.2 um once the platform's TopMetal rings and straps gave way to a grid of its own.
+
+The planted fault s3_skips_s1 drops S3's clear against S1. Every settled mode stays right and the RTL copy,
+which has no delays, shows nothing, but the synthesis copies show 26 overlaps with skewed pins, so it is a
+different slip from preset_over_reset, which breaks the settled modes.
+
+Timing of the routed netlist
+----------------------------
+
+The previous flow disconnected twelve inputs of the state detectors before timing (R30), so the outputs were
+timed lighter than routed. The routed netlist is now timed as it is, with 40 loop arcs cut by
+``set_disable_timing`` in ``flow/control.sdc``. The OpenSTA on this machine levels its timing graph without
+regard to those cuts and removed arcs of its own choosing, one of which left s2 and s2b unconstrained, so
+``flow/run.py`` times each instance with a cut input as a copy of its cell whose Liberty view lacks the cut arcs,
+with the same pins, capacitances and layout. The check that fails on a loop left for OpenSTA to break stays.
 
 Operating point with the generated control netlist
 --------------------------------------------------

@@ -28,7 +28,7 @@ isink hold 0 0.1u
 foreach level 0.65 0.8 0.9
   alter vvin dc = $level
   alter vg dc = $level
-  foreach charge 0.01e-6 0.03e-6 0.1e-6 0.3e-6 1e-6 2e-6
+  foreach charge 0.001e-6 0.003e-6 0.01e-6 0.03e-6 0.1e-6 0.3e-6 1e-6 2e-6
     alter isink dc = $charge
     ac dec 40 1k 1g
     let loopgain = -v(hold)/v(sense)

@@ -1,38 +1,40 @@
-* core: hold step as the comparator turns the charge device off
+* injection: hold step as the comparator turns the charge device off from a small charge current
 
-xbias vdd 0 iref nbias pbias bias
-xcore vdd 0 vin hold hold g nbias pbias s1 s1b core
-xchold1 hold 0 cap_cmim w=57.7u l=57.7u
-xchold2 hold 0 cap_cmim w=57.7u l=57.7u
+.include model/decks/hold_node.inc
 
-vdd vdd 0 {vdd}
-iiref vdd iref 0.5u
-rirefleak iref 0 1g
-vg g 0 0.8
+.param level=0.8 charge=1n
+
+* the sink holds the charge device on at the charge current, as near a crest, and lets go as vin
+* falls 100 mV in 100 ns, so the step is what the turn-off itself leaves on the hold
+vvin vin 0 pwl(0 {level} 1u {level} 1.1u {level-0.1})
+isink hold 0 pwl(0 {charge} 1u {charge} 1.1u 0)
+
+* normal mode: s3 closed, so the guard follows the buffer output
 vs1 s1 0 0
 vs1b s1b 0 {vdd}
-
-* the hold settles a trip below vin, then vin falls 100 mV in 100 ns
-vvin vin 0 pwl(0 0.8 20u 0.8 20.1u 0.7)
-.ic v(hold)=0.79
-
-* capacitance of the hold plates at this corner
-xcplate plate 0 cap_cmim w=57.7u l=57.7u
-xcplate2 plate 0 cap_cmim w=57.7u l=57.7u
-vplate plate 0 dc 0 ac 1
+vs2 s2 0 0
+vs2b s2b 0 {vdd}
+vs3 s3 0 {vdd}
+vs3b s3b 0 0
+vs4 s4 0 0
+vs4b s4b 0 {vdd}
+vs5 s5 0 0
+vs5b s5b 0 {vdd}
 
 .control
-ac lin 1 1meg 1meg
-let hold_pf = 1e12*abs(i(vplate))/(2*pi*1e6)
-echo "model hold_pf $&hold_pf"
-tran 10n 30u
-meas tran before find v(hold) at=19.9u
-meas tran earlier find v(hold) at=18.9u
-meas tran after find v(hold) at=29.9u
-let step_mv = 1000*(after - before)
-let creep_mv = 1000*(before - earlier)
-echo "model injection_mv $&step_mv"
-echo "model creep_mv_per_us $&creep_mv"
+save v(hold)
+foreach value {levels}
+  foreach current 1e-9 3e-9 10e-9 30e-9
+    alterparam level = $value
+    alterparam charge = $current
+    reset
+    tran 10n 11u 0 50n
+    meas tran before find v(hold) at=0.9u
+    meas tran after find v(hold) at=10.9u
+    let step_mv = 1000*(after - before)
+    echo "model injection $value $current $&step_mv"
+  end
+end
 .endc
 
 .end

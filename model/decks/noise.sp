@@ -1,4 +1,4 @@
-* core: input-referred noise of the charge path at a small charge current
+* core: input-referred noise of the charge path over the charge current
 
 xbias vdd 0 iref nbias pbias bias
 xcore vdd 0 vin sense hold g nbias pbias s1 s1b core
@@ -21,12 +21,21 @@ isink hold 0 0.1u
 * gmin stepping fails at the default 1e-12 S with the loop closed through lbreak, and the source
 * stepping that follows would leave false leakage behind
 .options gmin=1e-15
+.nodeset v(hold)=0.8 v(sense)=0.8
 
 * the default solver, since klu breaks .noise
+* each noise analysis leaves its spectrum in the odd-numbered plot noise1, noise3 and so on
 .control
-noise v(hold) vvin dec 20 100 100meg
-setplot noise1
-wrdata input_noise inoise_spectrum
+let index = 0
+foreach charge 0.001e-6 0.003e-6 0.01e-6 0.03e-6 0.1e-6 0.3e-6 1e-6 2e-6
+  alter isink dc = $charge
+  noise v(hold) vvin dec 20 100 100meg
+  let plot = 2*index + 1
+  setplot noise$&plot
+  wrdata input_noise{$&index} inoise_spectrum
+  echo "model noise $&index $charge"
+  let index = index + 1
+end
 .endc
 
 .end

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +17,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 AMPLITUDES_MV = (50, 100, 150, 200, 250, 300)
 SIZE = (5.2, 3.4)
+
+# the testpin testbench's phases in ms: the two test-read entries keep the hold they found, then the
+# presets to 0.9 V and to 0.6 V
+TARGETS = ((0.34, 0.70, None), (0.70, 1.0, None), (1.0, 2.3, 0.9), (2.3, 3.6, 0.6))
 
 
 def read_csv(path):
@@ -56,27 +61,44 @@ def error_against_amplitude(values, out):
     figure.savefig(out, dpi=110)
 
 
-def droop(values, records, out):
+def droop_runs(folder):
+    """Signed change of out over 1 ms and the hold's level, per corner, from the droop testbench's logs."""
+    found = {}
+    for corner in CORNERS:
+        log = os.path.join(folder, f"{corner}_temp_70", "run.log")
+        if not os.path.exists(log):
+            sys.exit(f"plots: {log} not found")
+        with open(log) as handle:
+            moves = re.findall(r"^hold from \S+ s at (\S+) V: out moved (\S+) mV$", handle.read(), re.M)
+        if len(moves) != 2:
+            sys.exit(f"plots: {log} gives {len(moves)} holds, not 2")
+        found[corner] = [(float(level), float(change)) for level, change in moves]
+    return found
+
+
+def droop(runs, records, out):
     model = read_csv(os.path.join(records, "droop.csv"))
-    measured = values_by(values, "droop")
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         for level, style in (("0.9", "-"), ("0.65", ":")):
-            points = [(float(row["temperature_c"]), abs(float(row["droop_mv_per_ms"]))) for row in model if row["corner"] == corner and row["level_v"] == level]
+            points = sorted((float(row["temperature_c"]), float(row["droop_mv_per_ms"]))
+                            for row in model if row["corner"] == corner and row["level_v"] == level)
             if not points:
                 sys.exit(f"plots: no model droop for {corner} at {level} V")
-            points.sort()
             axes.plot(*zip(*points), style, color=COLOURS[corner], lw=1.2, label=f"{corner}, model, hold {level} V")
-        for where, droops in measured.items():
-            if where.split()[0] == corner:
-                axes.plot([70] * len(droops), droops, "o", color=COLOURS[corner], ms=4)
+        for level, change in runs[corner]:
+            marker = "o" if level > 0.8 else "^"
+            axes.plot([70], [change], marker, color=COLOURS[corner], ms=5, mfc="none" if level > 0.8 else None)
+    axes.plot([], [], "ko", mfc="none", ms=5, label="testbench, 300 mV hold (0.9 V)")
+    axes.plot([], [], "k^", ms=5, label="testbench, 50 mV hold (0.65 V)")
     axes.axhline(5, color="grey", ls="--", lw=0.8)
-    axes.set_yscale("log")
+    axes.axhline(-5, color="grey", ls="--", lw=0.8)
+    axes.axhline(0, color="black", lw=0.5)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("droop over 1 ms (mV)")
-    axes.set_title("Droop: model lines, droop testbench at 70 C as dots", fontsize=9)
+    axes.set_ylabel("change of out over 1 ms (mV)")
+    axes.set_title("Droop, signed: model lines, droop testbench at 70 C as markers", fontsize=9)
     axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3, which="both")
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
@@ -128,7 +150,15 @@ def waveform(testpin, spiceinit, out):
     data = np.loadtxt(os.path.join(scratch, "waves"))
     time = data[:, 0] * 1e3
     tp, output, hold, test, preset = (data[:, k] for k in (1, 3, 5, 7, 9))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.5, 4.2), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    # each reading's target: the hold before test rose for the two entries, then the forced level
+    target = np.full_like(hold, np.nan)
+    for start, stop, level in TARGETS:
+        span = (time >= start) & (time < stop)
+        if level is None:
+            level = float(np.interp(start - 1e-4, time, hold))
+        target[span] = level
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.5, 5.6), sharex=True,
+                                                 gridspec_kw={"height_ratios": [3, 2, 1]})
     top.plot(time, tp, label="tp", color="tab:orange", lw=1)
     top.plot(time, output, label="out", color="tab:green", lw=0.8, ls="--")
     top.plot(time, hold, label="hold", color="tab:blue", lw=1)
@@ -136,6 +166,12 @@ def waveform(testpin, spiceinit, out):
     top.set_title("Test read with tp at 0 V and 0.9 V, then preset up and down (tt)", fontsize=9)
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
+    middle.plot(time, 1e3 * (hold - target), color="tab:blue", lw=1)
+    middle.set_ylim(-1.5, 1.5)
+    middle.set_ylabel("hold - target (mV)")
+    middle.text(0.01, 0.05, "target: hold before test rose, then the forced level", transform=middle.transAxes,
+                fontsize=7)
+    middle.grid(alpha=0.3)
     bottom.plot(time, test, label="test", lw=1)
     bottom.plot(time, preset, label="preset", lw=1)
     bottom.set_xlabel("time (ms)")
@@ -150,13 +186,14 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet curves from a signoff run's values and the model records")
     parser.add_argument("--values", required=True, help="spec/values.csv of a signoff run of signoff/itapek.toml")
     parser.add_argument("--records", required=True, help="the folder that make model-records wrote")
+    parser.add_argument("--droop", required=True, help="the droop bench's folder in that signoff run")
     parser.add_argument("--testpin", required=True, help="the tt run folder of the testpin bench in that signoff run")
     parser.add_argument("--spiceinit", required=True, help="the spice folder of that signoff run, with its .spiceinit")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     values = read_csv(arguments.values)
     error_against_amplitude(values, os.path.join(arguments.out, "error_amplitude.png"))
-    droop(values, arguments.records, os.path.join(arguments.out, "droop.png"))
+    droop(droop_runs(arguments.droop), arguments.records, os.path.join(arguments.out, "droop.png"))
     error_map(arguments.records, os.path.join(arguments.out, "model_error_map.png"))
     waveform(arguments.testpin, arguments.spiceinit, os.path.join(arguments.out, "test_read_preset.png"))
 
