@@ -370,7 +370,8 @@ stepping. In the 50-sample run of ``make montecarlo`` on commit 3d321ab, sample 
 small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. Its log shows that gmin
 stepping had failed and the operating point came from source stepping (sample 28 run again on that commit with
 ``signoff sim --samples 28``). With the nodesets and the gmin of 1e-15 S that every testbench now has, sample 28
-finds its operating point directly and runs: MC_SAMPLE28.
+finds its operating point directly and runs: in 50 samples at tt on commit d5d12ad (``signoff sim`` of peak10k
+with 50 samples, as ``make montecarlo`` runs it), every sample ran and sample 28 read +6.65 mV at worst.
 
 Lockout fault
 -------------
@@ -412,7 +413,9 @@ hold 20 mV below to 10 mV above the crest. At 200 mV and 10 kHz the charge devic
 current is only 0.1 to 0.55 nA, under the 1 nA at which the delay is read, so no delay is found there. At
 100 kHz a hold 5 mV under the crest ends 4.25 mV under it (tt, 200 mV), and one 2 mV under is not charged at
 all, which is the shortfall that the envelope testbench shows. The other items were mended at their cause, and
-the noise bias stays a printed estimate. MODEL_AGREEMENT_SENTENCE
+the noise bias stays a printed estimate. With the model testbench
+at the three corners (``signoff sim``, before commit 91a8862), the model agrees with the whole circuit to
+-0.02, -0.04 and -0.02 mV at tt, ss_cold and ff_hot.
 
 Circuit fault for the model
 ---------------------------
@@ -453,7 +456,7 @@ Hand-written control netlist
 
 The hand-written transistor netlist of the first cut showed 4 overlaps of S4 and S5 in gate-level copies with
 seeded delays (seed 1, reset to test read with rst falling as test rises) and 24 glitches of S4. It is replaced
-by the netlist that ``flow/control_netlist.py`` writes from the flow's routed netlist, which shows none.
+by the netlist that ``scripts/control_netlist.py`` writes from the flow's routed netlist, which shows none.
 
 Loops in the timing analysis
 ----------------------------
@@ -472,35 +475,25 @@ tables, so the inputs have 2.5 ns. Port buffers sat outside the interlock loops,
 close before the port it waited on had opened (up to 0.18 V on both gates of a forbidden pair in a transient at
 tt); the flow inserts none.
 
-Interlocks under pin skew
--------------------------
+Arbitrated control logic, not merged
+------------------------------------
 
-Each switch of the second RTL waited on the state of the switches it must not overlap, but not on their
-requests. With the pins changed apart, the decode passed through modes between the two states, and a switch
-could be requested again before its partner was seen open (R28): the previous RTL showed 1,579 overlaps in its
-synthesis copies and 1,839 in the routed netlist's when the logic bench changed two and three pins with skews of
-0 to 12 ns, and 142 glitches even in the RTL (logic bench on commit d5d12ad). Each pair that must never
-conduct together now has an arbiter of two grant gates. A switch claims its grants from the moment it is wanted
-until its driver has opened it again, so its partner waits on its request as well as its state. Two claims that
-arrive within a gate delay can leave both grants given for a moment, so a grant acts only through a clear gate
-that reads the claim, its own grant and the partner's at once, and a switch starts only when every clear is
-given. Each mode is decoded by one gate that reads every pin it depends on, so S5 sees no test read between
-normal and preset. The logic grew from 16 to 61 cells, and the die shrank from 95 um by 95 um to 32.6 um by
-31.2 um once the platform's TopMetal rings and straps gave way to a grid of its own.
+The interlocks of this RTL wait on the state of the switches they must not overlap, but not on their requests,
+so with the pins changed apart a switch can be requested again before its partner is seen open (R28). A revision
+with an arbiter of two grant gates for each forbidden pair, a logic bench that changes one, two and three pins
+with skews of 0 to 12 ns, the routed netlist timed as it is with 40 loop arcs cut in the SDC, and a die of
+32.6 um by 31.2 um in place of 95 um by 95 um, is kept on the branch ``arbiter``. Its logic bench found no
+failure, overlap, glitch or unknown output in the RTL, its synthesis and the routed netlist, where this RTL's
+synthesis copies show 1,579 overlaps and the routed netlist's 1,839 under the same skews, and its flow met
+every row (slack 0.552 ns slow and 0.200 ns fast).
 
-The planted fault s3_skips_s1 drops S3's clear against S1. Every settled mode stays right and the RTL copy,
-which has no delays, shows nothing, but the synthesis copies show 26 overlaps with skewed pins, so it is a
-different slip from preset_over_reset, which breaks the settled modes.
-
-Timing of the routed netlist
-----------------------------
-
-The previous flow disconnected twelve inputs of the state detectors before timing (R30), so the outputs were
-timed lighter than routed. The routed netlist is now timed as it is, with 40 loop arcs cut by
-``set_disable_timing`` in ``flow/control.sdc``. The OpenSTA on this machine levels its timing graph without
-regard to those cuts and removed arcs of its own choosing, one of which left s2 and s2b unconstrained, so
-``flow/run.py`` times each instance with a cut input as a copy of its cell whose Liberty view lacks the cut arcs,
-with the same pins, capacitances and layout. The check that fails on a loop left for OpenSTA to break stays.
+It is not merged because the whole circuit with its netlist stopped with a time step too small at the deep
+n-well diode that stands in for S1's well junction, just after S1 opens: as reset released at 20 us in 6 of 50
+mismatch samples of ``make montecarlo`` and in the CI run of commit 91a8862 (envelope, peak10k, peak1k,
+step100k and testpin at one corner or sample each), and at the end of a preset in testpin at ff_hot. A gmin of
+1e-14 S in place of 1e-15 S let sample 1 finish with the same errors to 0.002 mV, but the CI run of commit
+df1ebb9 still stopped in peak10k at ss_cold (sample 3) and in testpin at ff_hot. The cause in the arbitrated
+drivers' edges at S1 was not found, so R28, R30 and R39 stay open.
 
 Operating point with the generated control netlist
 --------------------------------------------------

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it and saw only the
-specification and the plan. Each finding below came with a failing case calculated from the plan's figures, and the plan was
+specification and the plan. Each finding below came with a failing case worked by hand, and the plan was
 changed before design began. Findings R10 to R22 came from a review of the first cut, which was simulated, and
 from a review of the revised plan; cases C1 to C3 of a second review of the plan appear among them. Findings
 R23 to R34 came from a review of the built detector, simulated, and R35 to R39 from a review of the plan as
@@ -118,8 +118,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        row compares tp with the hold after the loss.
      - high
      - S1's PMOS has its n-well on the hold node, so only its guard-side junction sees g and it is reverse
-       biased. The well's own junction to the substrate is not in the kit's MOS model, so the kit's deep n-well
-       diode stands in for it on the hold node at the drawn area (R34).
+       biased. The well's own junction to the substrate is not in the kit's MOS model; estimated by hand
+       in the design notes, where the kit's diode models give two answers several decades apart.
      - ``testpin`` prints ``entry_mv`` with tp at 0 V and at 0.9 V, from just before test rises to 60 us
        after: 0.06 mV at worst over the corners (own row test_read_entry, within ±0.5 mV), and the
        test_pin row compares tp with the hold at the same instant. The planted fault s1_well_on_guard
@@ -207,7 +207,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        without reset), own row envelope within ±8.6 mV: -3.02 to +3.26 mV at 100 kHz and +1.59 to +7.83 mV
        at 10 kHz over the corners, core extracted. The 3 mV design target is missed at 10 kHz at ss_cold
        (+4.78 mV) and ff_hot (+7.83 mV) and by 0.26 mV at 100 kHz at ff_hot; the attempts are in the design
-       notes. The model's crest transients describe both envelope cases that ``make model-records`` checks (R31).
+       notes. The model's large-signal comparator term is later work.
    * - R24
      - Below 0.1 uA of charge current the charge loop had 9.4 to 42.7 degrees at 1 and 10 nA.
      - medium
@@ -242,12 +242,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
    * - R28
      - The interlocks depend on gate delays under skewed pin changes.
      - high
-     - Each forbidden pair has an arbiter: a switch claims its grants from its request until it has opened
-       again, and starts only when every grant is clear. Each mode is decoded by one gate.
-     - ``logic`` changes one, two and three pins with skews of 0 to 12 ns in every order, counts an unknown
-       output as closed and drives rst unknown: LOGIC_COUNTS for the RTL, its synthesis and the routed
-       netlist (rows logic_bench, logic_reset, own rows logic_overlaps and logic_glitches). The planted
-       fault s3_skips_s1 shows only under skew and fails logic_overlaps.
+     - Each switch waits on its partners' requests as well as their states.
+     - Not covered yet: the decode and the logic testbench with skewed pins are later work.
    * - R29
      - Settling against a second detector hides a fault or a tail that both share.
      - medium
@@ -258,25 +254,19 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
    * - R30
      - The flow times the state detectors with twelve pins cut.
      - medium
-     - The routed netlist timed as it is, with 40 loop arcs cut by set_disable_timing and the loop check
-       kept.
-     - ``flow``: slack 0.552 ns slow and 0.200 ns fast (hold, rst to s2); longest paths 4.60 and 1.91 ns,
-       from preset or test through S3's and S1's arbiter to S4's driver.
+     - The routed netlist timed as it is.
+     - Not covered yet: later work on the flow.
    * - R31
      - The model misses the comparator's large-signal delay and compares unlike things.
      - medium
-     - Crest transients on the real hold node give the loop's large-signal response, the noiseless model
-       is compared with the noiseless transient, and the droop, hold capacitance, noise band and injection
-       are each read from a simulation at the corner.
-     - ``model`` prints the terms, the turn-off delay and agreement_mv (row model_agreement:
-       R31_AGREEMENT). ``make model-records`` compares the model with whole-circuit runs at 1, 10, 30 and
-       100 kHz at 50, 150 and 300 mV and two envelope cases at the three corners: R31_RECORDS.
+     - A large-signal comparator term and like compared with like.
+     - Not covered yet: later work on the model. The model still agrees with the revised comparator
+       (model_agreement -0.25, -0.29 and -0.33 mV).
    * - R32
      - The part covers about 39,000 um2.
      - medium
      - Later revision of the buffer and the macro.
-     - Not covered yet, beyond the control's die, now 32.6 um by 31.2 um (1018 um2, ``flow``). The drawn
-       core is 6752 um2 (signoff/core.toml).
+     - Not covered yet. The drawn core is 6752 um2 (signoff/core.toml).
    * - R33
      - The sense device has 0.02 to 0.03 V across it while holding, the buffer's pair and cascode have little
        headroom, and two bias legs drive nothing.
@@ -301,7 +291,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The charge the comparator must move is 26 to 39 times what its pair gives, and each way to close that
        gap has a limit.
      - high
-     - The chosen revision is calculated against the factor and its limits before the drawing.
+     - The chosen revision is worked by hand against the factor and its limits before the drawing.
      - Design notes ("Comparator response to a small overdrive"). ``supply`` prints ``idd_running_ua`` with
        a 300 mV, 100 kHz input: 5.58 uA at tt against 6.72 uA idle.
    * - R37
@@ -320,12 +310,4 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The interlock rule named no pairs and could not be met as written.
      - high
      - The five pairs listed, skews in ns, rst unknown handled.
-     - ``logic`` (see R28). The largest skew, 12 ns, covers the 4.6 ns longest routed path at the slow
-       corner, an opening driver and the 5 ns pin edge.
-
-The smaller findings of the review of the built detector are mended: ``scripts/settling.py`` and
-``scripts/inl.py`` reject NaN and infinite samples, with tests; the noise-bias test checks a known answer worked out
-step by step in its comments; the control-netlist test fails when the kit is missing;
-``model/decks/hold_current.sp`` joins g to out through S3 from the switches' netlist; the droop plot keeps the
-sign and marks which hold each point is; the test-read plot has a panel of the hold minus its target in mV; the
-layout plot has a scale bar and block names; and the planted faults are counted as six.
+     - Not covered yet: later work on the logic testbench.

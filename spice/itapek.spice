@@ -42,6 +42,5 @@ xws5b s5b vss cparasitic c=5f
 
 * SPICE diodes each put gmin across their junction, and S1's two well junctions hold eight of
 * them, which at the default 1e-12 S would draw 7 pA from hold against their own 0.6 pA at 0.9 V
-* and 70 C. At 1e-15 S the transient stopped on a time step too small at those diodes as reset
-* released in some mismatch samples, so 1e-14 S (0.07 pA in all) is used
-.options gmin=1e-14
+* and 70 C
+.options gmin=1e-15

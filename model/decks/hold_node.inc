@@ -48,4 +48,4 @@ ctp tp 0 50p
 .nodeset v(xbuffer.sink)=0.33 v(xbuffer.sink_inner)=0.33
 
 * gmin as in spice/itapek.spice, for the well junctions' diodes
-.options gmin=1e-14
+.options gmin=1e-15
