@@ -344,7 +344,10 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
 
 The terms come from ``make test`` on commit aec6d96, with the revised comparator. Its gain at the trip is 58.8,
 59.3 and 53.2 dB. The model reads 0.25 to 0.33 mV below the transistors at every corner. The model has no
-large-signal term for the comparator, so it does not describe the envelope cases.
+large-signal term for the comparator, so it does not describe the envelope cases. That model has since been
+replaced by one built on crest transients of the analog blocks, whose agreement (-0.02 to -0.04 mV) and
+records against 42 transistor runs are given in the design notes ("Model against the transistors") and are not
+yet in this table.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -415,7 +415,11 @@ current is only 0.1 to 0.55 nA, under the 1 nA at which the delay is read, so no
 all, which is the shortfall that the envelope testbench shows. The other items were mended at their cause, and
 the noise bias stays a printed estimate. With the model testbench
 at the three corners (``signoff sim``, before commit 91a8862), the model agrees with the whole circuit to
--0.02, -0.04 and -0.02 mV at tt, ss_cold and ff_hot.
+-0.02, -0.04 and -0.02 mV at tt, ss_cold and ff_hot. ``make model-records`` on commit 91a8862, whose analog
+blocks are those of this revision, set the model beside whole-circuit runs at 1, 10, 30 and 100 kHz at 50, 150
+and 300 mV and two envelope cases at each corner: they agree within 2 mV at all 42 points, at worst -0.73 mV
+(ff_hot, 150 mV, 100 kHz). The largest error, +12.66 mV from the model and +12.92 mV from the transistors, is
+at 1 kHz and 50 mV at ff_hot. That run's control netlist was the arbitrated one described below.
 
 Circuit fault for the model
 ---------------------------
