@@ -396,7 +396,7 @@ revised comparator.
 Typical curves
 --------------
 
-The curves are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the values of the
+The curves are drawn by ``doc/plots.py`` (``make datasheet-plots``) from the values of the
 ``make test`` run on commit a85f12c and the ``make model-records`` run on the same commit, before the
 comparator's revision, and were not drawn again for it. The test-read curve
 reruns that run's testpin deck at tt with its waveforms written out. The layout picture is drawn by

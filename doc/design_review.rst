@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it and saw only the
-specification and the plan. Each finding below came with a failing case worked by hand, and the plan was
+specification and the plan. Each finding below came with a failing case calculated from the plan's figures, and the plan was
 changed before design began. Findings R10 to R22 came from a review of the first cut, which was simulated, and
 from a review of the revised plan; cases C1 to C3 of a second review of the plan appear among them. Findings
 R23 to R34 came from a review of the built detector, simulated, and R35 to R39 from a review of the plan as
@@ -118,8 +118,8 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
        row compares tp with the hold after the loss.
      - high
      - S1's PMOS has its n-well on the hold node, so only its guard-side junction sees g and it is reverse
-       biased. The well's own junction to the substrate is not in the kit's MOS model; estimated by hand
-       in the design notes, where the kit's diode models give two answers several decades apart.
+       biased. The well's own junction to the substrate is not in the kit's MOS model, so the kit's deep n-well
+       diode stands in for it on the hold node at the drawn area (R34).
      - ``testpin`` prints ``entry_mv`` with tp at 0 V and at 0.9 V, from just before test rises to 60 us
        after: 0.06 mV at worst over the corners (own row test_read_entry, within ±0.5 mV), and the
        test_pin row compares tp with the hold at the same instant. The planted fault s1_well_on_guard
@@ -202,12 +202,12 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - high
      - A small pull-up, a smaller Miller capacitor, a second-stage sink that follows the vin side of the pair
        and a wider clamp on the first stage cut the charge to move before the charge device conducts
-       (design notes, with the hand calculation).
+       (design notes, with the calculation).
      - ``envelope`` at 100 kHz and 10 kHz (ramps over 20 periods to 300 and 50 mV, steps of 20 and 3 mV
        without reset), own row envelope within ±8.6 mV: -3.02 to +3.26 mV at 100 kHz and +1.59 to +7.83 mV
        at 10 kHz over the corners, core extracted. The 3 mV design target is missed at 10 kHz at ss_cold
        (+4.78 mV) and ff_hot (+7.83 mV) and by 0.26 mV at 100 kHz at ff_hot; the attempts are in the design
-       notes. The model's large-signal comparator term is later work.
+       notes. The model's crest transients describe the envelope cases that ``make model-records`` checks (R31).
    * - R24
      - Below 0.1 uA of charge current the charge loop had 9.4 to 42.7 degrees at 1 and 10 nA.
      - medium
@@ -243,7 +243,9 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The interlocks depend on gate delays under skewed pin changes.
      - high
      - Each switch waits on its partners' requests as well as their states.
-     - Not covered yet: the decode and the logic testbench with skewed pins are later work.
+     - Not covered yet. An arbitrated revision with a logic testbench of skewed pins (0 failures, overlaps
+       and glitches) is on the branch ``arbiter``, not merged, because its netlist stops whole-circuit
+       transients at S1's well diode (design notes, "Arbitrated control logic, not merged").
    * - R29
      - Settling against a second detector hides a fault or a tail that both share.
      - medium
@@ -255,13 +257,16 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The flow times the state detectors with twelve pins cut.
      - medium
      - The routed netlist timed as it is.
-     - Not covered yet: later work on the flow.
+     - Not covered yet on the main line; timed as routed on the branch ``arbiter`` (see R28).
    * - R31
      - The model misses the comparator's large-signal delay and compares unlike things.
      - medium
-     - A large-signal comparator term and like compared with like.
-     - Not covered yet: later work on the model. The model still agrees with the revised comparator
-       (model_agreement -0.25, -0.29 and -0.33 mV).
+     - Crest transients on the real hold node give the loop's large-signal response, the noiseless model
+       is compared with the noiseless transient, and droop, hold capacitance, noise band and injection
+       are each read from a simulation at the corner.
+     - ``model`` (row model_agreement: -0.023, -0.038 and -0.016 mV in the CI run of commit a042881).
+       ``make model-records`` on commit 91a8862 set the model beside 42 whole-circuit runs (1 to 100 kHz,
+       50 to 300 mV, two envelope cases, three corners): within 2 mV at every point, worst -0.73 mV.
    * - R32
      - The part covers about 39,000 um2.
      - medium
@@ -291,7 +296,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The charge the comparator must move is 26 to 39 times what its pair gives, and each way to close that
        gap has a limit.
      - high
-     - The chosen revision is worked by hand against the factor and its limits before the drawing.
+     - The chosen revision is calculated against the factor and its limits before the drawing.
      - Design notes ("Comparator response to a small overdrive"). ``supply`` prints ``idd_running_ua`` with
        a 300 mV, 100 kHz input: 5.58 uA at tt against 6.72 uA idle.
    * - R37
@@ -310,4 +315,11 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The interlock rule named no pairs and could not be met as written.
      - high
      - The five pairs listed, skews in ns, rst unknown handled.
-     - Not covered yet: later work on the logic testbench.
+     - Not covered yet on the main line; on the branch ``arbiter`` (see R28).
+
+Of the smaller findings of the review of the built detector, ``scripts/settling.py`` and ``scripts/inl.py``
+reject NaN and infinite samples, with tests; the noise-bias test checks a known answer worked out in its
+comments; ``model/decks/hold_current.sp`` joins g to out through S3 from the switches' netlist; and the droop and
+test-read plots are redrawn by ``doc/plots.py`` with the sign kept and a panel of the hold minus its target, but
+the committed PNGs are not yet drawn again. Not covered yet on the main line: the control-netlist test still
+skips when the kit is missing (mended on the branch ``arbiter``).

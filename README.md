@@ -21,8 +21,9 @@ The control logic is SystemVerilog in rtl/, taken through the kit's stock OpenRO
 spice/control.spice is generated from the routed netlist. A Python model in model/ sums the held error term by
 term from block simulations. doc/datasheet.rst is the reference manual, with the curves.
 
-The figures below were made by `make test` (`signoff run signoff/itapek.toml`) on commit aec6d96 in a clean
-clone, and the clean-clone runs of commits bfde0be, f5d1674 and a3beed9 gave the same figures. The core is
+The figures below were made by `bash .ci/run` (`make test`, that is `signoff run signoff/itapek.toml`) in a
+clean clone of commit a042881; the clean-clone runs of commits aec6d96, bfde0be, f5d1674 and a3beed9 gave the
+same figures for every row but model_agreement, whose model has since changed. The core is
 extracted from its drawing, and bias, buffer, switches and control are simulated from their netlists. Every row
 runs nominal devices except peak_error (5 fixed-seed mismatch samples at each corner) and buffer_offset (30
 samples at each corner, judged as mean and 3 sigma). The droop row runs at 70 C at every corner, and envelope at
@@ -42,7 +43,7 @@ configurations end in SIGNOFF PASS, and signoff/pending is empty.
 | test_pin, worst (testpin, mV) | -0.49 | -0.49 | -0.56 | within ±2 | extracted |
 | supply_current, idle (supply, uA) | 6.72 | | | 8 or less | extracted |
 | peak_error_1k, stretch (peak1k, mV) | 1.68 | 4.88 | 12.92 | within ±15 | extracted |
-| model_agreement (model, mV) | -0.25 | -0.29 | -0.33 | within ±2 | model against extracted |
+| model_agreement (model, mV) | -0.023 | -0.038 | -0.016 | within ±2 | model against extracted |
 | buffer_offset, own row, mean ± 3 sigma of 30 (bufferoffset, mV) | -1.15 to 0.90 | -1.18 to 0.95 | -1.18 to 0.93 | within ±1.8 | schematic |
 | test_read_entry, own row (testpin, mV) | -0.04 | -0.02 | 0.06 | within ±0.5 | extracted |
 | envelope, own row, worst of 6 cases at 100 kHz and 10 kHz (envelope, mV) | -3.02 | 4.78 | 7.83 | within ±8.6 | extracted |
@@ -76,15 +77,18 @@ held at 1 to 30 nA a 1 mV step of vin overshoots the hold by 0.47 mV at worst (c
 Five planted faults are [[fault]] entries, and each is caught: S1's well on g (test_read_entry), a finger
 dropped from an output mirror of the buffer (moves the model's buffer term, caught by buffer_offset), preset
 winning over reset in the RTL (logic_bench), the lockout left undriven (reset_level), and the replica's gate
-left open in the drawing (LVS in signoff/core.toml). `signoff run --release` was not run on this revision.
+left open in the drawing (LVS in signoff/core.toml). `signoff run --release` was not run on this revision. The
+interlocks still rely on gate delays under skewed pin changes (design review R28); an arbitrated revision is on
+the branch `arbiter`, not merged, for the reason given in the design notes.
 
-The model agrees with the transistors at 200 mV and 10 kHz to -0.25, -0.29 and -0.33 mV (model_agreement). It
-has no large-signal term for the comparator, so it does not describe the envelope cases. `make model-records`,
-`make montecarlo` and `make crossings` were not run again for the revised comparator; their records in the
-datasheet and doc/crossings.rst are from commits a85f12c and 3d321ab.
+The model now takes the charge loop's large-signal response from crest transients of the analog blocks and
+agrees with the transistors at 200 mV and 10 kHz to -0.023, -0.038 and -0.016 mV (model_agreement). `make
+model-records` on commit 91a8862 put it within 2 mV of 42 whole-circuit runs; the datasheet's model section
+still gives the earlier model's terms. The crossings in doc/crossings.rst were run on commit 91a8862, whose
+control netlist was not kept (design notes). `make montecarlo` was not run again on this revision.
 
-`bash .ci/run` took 513 s in a clean clone of commit a3beed9 on 8 cores with an empty HOME: `make` (the
-function testbench on the fresh clone), then `make test` in 453 s (pytest with 121 tests, the core's layout,
+`bash .ci/run` took 519 s in a clean clone of commit a042881 on 8 cores with an empty HOME: `make` (the
+function testbench on the fresh clone), then `make test` in 461 s (pytest with 133 tests, the core's layout,
 `signoff run` on signoff/core.toml and signoff/itapek.toml, both SIGNOFF PASS, with the planted faults).
 
 ## Commands
