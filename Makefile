@@ -75,7 +75,7 @@ datasheet-plots:
 # the control logic's transistor netlist, written again from a fresh flow run
 control-netlist:
 	$(PYTHON) flow/run.py --keep build/flow
-	$(PYTHON) scripts/control_netlist.py build/flow/6_final.v spice/control.spice
+	$(PYTHON) flow/control_netlist.py build/flow/6_final.v spice/control.spice
 
 clean:
 	rm -rf build

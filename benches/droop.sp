@@ -65,6 +65,7 @@ cadc out 0 2p
 
 * the run starts in reset
 .include benches/reset_levels.inc
+.include benches/pace.inc
 
 * three periods at 10 kHz for each amplitude, then vin rests at the common mode
 .param f=10k t1=25u a1=0.3 t2=1385u a2=0.05
@@ -75,6 +76,12 @@ bsig sig 0 v = 0.6
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0 1360u 0 1360.005u {vdd} 1380u {vdd} 1380.005u 0)
 vtest testsrc 0 0
 vpreset presetsrc 0 0
+
+* time-step pacing at each pin edge (benches/pace.inc)
+xpace1 pace t=20u
+xpace2 pace t=1360u
+xpace3 pace t=1380u
+
 rtp tp 0 100meg
 ctp tp 0 50p
 

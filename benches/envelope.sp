@@ -37,6 +37,19 @@ vrst rstsrc 0 pwl(0 {vdd} {begin0} {vdd} {begin0+5n} 0
 vtest testsrc 0 0
 vpreset presetsrc 0 0
 
+* time-step pacing at each pin edge (benches/pace.inc)
+xpace1 pace t={begin0}
+xpace2 pace t={end0}
+xpace3 pace t={begin1}
+xpace4 pace t={end1}
+xpace5 pace t={begin2}
+xpace6 pace t={end2}
+xpace7 pace t={begin3}
+xpace8 pace t={end3}
+xpace9 pace t={begin4}
+xpace10 pace t={end4}
+xpace11 pace t={begin5}
+
 * tester idle on tp
 rtp tp 0 100meg
 ctp tp 0 50p

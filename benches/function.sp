@@ -19,6 +19,13 @@ vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0 125u 0 125.005u {vdd} 225u {vdd} 2
 vtest testsrc 0 0
 vpreset presetsrc 0 0
 
+* time-step pacing at each pin edge (benches/pace.inc)
+xpace1 pace t=20u
+xpace2 pace t=125u
+xpace3 pace t=225u
+xpace4 pace t=750u
+xpace5 pace t=985u
+
 * tester idle on tp
 rtp tp 0 100meg
 ctp tp 0 50p

@@ -25,3 +25,4 @@ rpreset presetsrc preset 1k
 cadc out 0 2p
 
 .include benches/reset_levels.inc
+.include benches/pace.inc

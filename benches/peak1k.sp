@@ -8,6 +8,9 @@ bsig sig 0 v = 0.6 + (0.05+0.25*(time>t0+span))*sin(2*pi*f*(time-t0))*((time>t0)
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
 vtest testsrc 0 0
 vpreset presetsrc 0 0
+
+* time-step pacing at each pin edge (benches/pace.inc)
+xpace1 pace t=20u
 rtp tp 0 100meg
 ctp tp 0 50p
 

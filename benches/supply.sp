@@ -7,6 +7,9 @@
 .param tin=200u f=100k
 bsig sig 0 v = 0.6 + 0.3*sin(2*pi*f*(time-tin))*(time>tin)
 vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
+
+* time-step pacing at each pin edge (benches/pace.inc)
+xpace1 pace t=20u
 rtp tp 0 100meg
 ctp tp 0 50p
 

@@ -12,6 +12,16 @@ vrst rstsrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
 vtest testsrc 0 pwl(0 0 340u 0 340.005u {vdd} 600u {vdd} 600.005u 0 700u 0 700.005u {vdd})
 vpreset presetsrc 0 pwl(0 0 1000u 0 1000.005u {vdd} 2000u {vdd} 2000.005u 0 2300u 0 2300.005u {vdd} 3300u {vdd} 3300.005u 0)
 
+* time-step pacing at each pin edge (benches/pace.inc)
+xpace1 pace t=20u
+xpace2 pace t=340u
+xpace3 pace t=600u
+xpace4 pace t=700u
+xpace5 pace t=1000u
+xpace6 pace t=2000u
+xpace7 pace t=2300u
+xpace8 pace t=3300u
+
 * tester: 100 MOhm and 50 pF, starting discharged, forcing through 50 Ohm before the second entry and inside each preset
 rtp tp 0 100meg
 ctp tp 0 50p ic=0

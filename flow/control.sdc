@@ -16,15 +16,29 @@ set_input_transition 2.5 [all_inputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# loop breaking
-# Each switch request waits on the state detectors of the switches it must not
-# overlap, which read the driven outputs and so close loops through the
-# drivers. The detectors' inputs are disabled, so the timed paths are the
-# decode paths from the pins. The waits stay untimed, and a mode change passes
-# two of them at most.
-foreach cell [get_cells *] {
-  set name [get_full_name $cell]
-  if { [string match state* $name] || [string match closure* $name] } {
-    set_disable_timing [get_pins -of_objects $cell -filter "direction == input"]
+# loop cuts
+# the interlock loops are cut at the inputs that carry a partner's grant or
+# feed a switch's own state back. Those arcs are waits (a grant taken after the
+# partner's is given up, a grant kept by its clears, a claim kept by ready,
+# start or sb, s rising after sb), and what stays timed runs from the pins
+# through decode, claim, grant, clear and start to both driver outputs.
+proc loop_input { cell_pattern net_pattern } {
+  foreach cell [get_cells *] {
+    if { ![string match $cell_pattern [get_full_name $cell]] } {
+      continue
+    }
+    foreach pin [get_pins -of_objects $cell -filter "direction == input"] {
+      set net [get_nets -of_objects $pin]
+      if { $net != "" && [string match $net_pattern [get_full_name $net]] } {
+        set_disable_timing $pin
+      }
+    }
   }
 }
+
+loop_input grant_s* grant*_n
+loop_input grant_s* held?
+loop_input claim_s* ready?_n
+loop_input claim_s* start?_n
+loop_input claim_s* s?b
+loop_input driver_s?/* s?b

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import subprocess
@@ -6,8 +7,14 @@ import sys
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
-SCRIPT = os.path.join(ROOT, "scripts", "logic.py")
+SCRIPT = os.path.join(ROOT, "tests", "logic", "logic.py")
 RTL = os.path.join(ROOT, "rtl", "control.sv")
+NETLIST = os.path.join(ROOT, "spice", "control.spice")
+FAULTS = os.path.join(ROOT, "tests", "faults")
+
+SPEC = importlib.util.spec_from_file_location("logic_bench", SCRIPT)
+logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic)
 
 
 def run_bench(folder, *options):
@@ -21,6 +28,13 @@ def figures(result):
     return {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", result.stdout, re.M)}
 
 
+def source_counts(result, source):
+    found = re.search(rf"^{source}: (\d+) failures, (\d+) overlaps, (\d+) glitches, (\d+) unknown outputs$",
+                      result.stdout, re.M)
+    assert found, result.stdout
+    return dict(zip(("failures", "overlaps", "glitches", "unknown"), (int(value) for value in found.groups())))
+
+
 def edited_rtl(folder, old, new):
     text = open(RTL).read()
     assert old in text
@@ -29,54 +43,89 @@ def edited_rtl(folder, old, new):
     return str(path)
 
 
-def source_counts(result, source):
-    found = re.search(rf"^{source}: (\d+) failures, (\d+) unknown outputs, (\d+) glitches$", result.stdout, re.M)
-    assert found, result.stdout
-    return tuple(int(value) for value in found.groups())
+def patched_rtl(folder, patch):
+    (folder / "rtl").mkdir()
+    (folder / "rtl" / "control.sv").write_text(open(RTL).read())
+    subprocess.run(["patch", "-p1", "-s", "-i", os.path.abspath(os.path.join(FAULTS, patch))],
+                   cwd=folder, check=True)
+    return str(folder / "rtl" / "control.sv")
+
+
+CLEAN = {"failures": 0, "overlaps": 0, "glitches": 0, "unknown": 0}
 
 
 def test_committed_rtl_passes(tmp_path):
-    # the transistor netlist of control is judged by the logic_bench row, not here
-    result = run_bench(tmp_path)
-    figures(result)
-    assert source_counts(result, "rtl")[:2] == (0, 0)
-    assert source_counts(result, "synthesis")[:2] == (0, 0)
-    # the interlocks survive synthesis only if every output still feeds the gates
+    result = run_bench(tmp_path, "--seeds", "2")
+    values = figures(result)
+    assert set(values) == {"failures", "overlaps", "glitches", "unknown_outputs"}
+    assert source_counts(result, "rtl") == CLEAN
+    assert source_counts(result, "synthesis") == CLEAN
+    # the interlocks survive synthesis only if the drivers' outputs still feed the gates
     assert "outputs read back by the gates: s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b" in result.stdout
 
 
-def test_planted_fault_fails(tmp_path):
-    text = open(RTL).read()
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl" / "control.sv").write_text(text)
-    patch = os.path.abspath(os.path.join(ROOT, "tests", "faults", "preset_over_reset.patch"))
-    subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=tmp_path, check=True)
-    result = run_bench(tmp_path, "--rtl", str(tmp_path / "rtl" / "control.sv"))
+def test_preset_over_reset_fails(tmp_path):
+    result = run_bench(tmp_path, "--rtl", patched_rtl(tmp_path, "preset_over_reset.patch"), "--seeds", "1")
     assert figures(result)["failures"] > 0
-    assert source_counts(result, "rtl")[0] > 0
+    assert source_counts(result, "rtl")["failures"] > 0
 
 
-def test_missing_interlock_overlaps(tmp_path):
-    # s3 no longer waits for s1, which settles right and shows only with gate delays
-    rtl = edited_rtl(tmp_path, "assign on3 = ~select & open1 & open2 & open4;",
-                     "assign on3 = ~select & open2 & open4;")
-    result = run_bench(tmp_path, "--rtl", rtl)
+def test_skew_hazard_overlaps(tmp_path):
+    # s3 no longer waits for s1, which settles right and shows only with skewed pins
+    result = run_bench(tmp_path, "--rtl", patched_rtl(tmp_path, "s3_skips_s1.patch"), "--seeds", "2")
     assert figures(result)["overlaps"] > 0
-    assert source_counts(result, "rtl")[0] == 0
-    assert source_counts(result, "synthesis")[0] > 0
-    assert re.search(r"^overlap: .*\[synthesis seed \d+\]$", result.stdout, re.M)
+    assert source_counts(result, "rtl")["failures"] == 0
+    assert source_counts(result, "synthesis")["overlaps"] > 0
+    assert re.search(r"^overlap: .*pins in the order .*\[synthesis seed \d+\]$", result.stdout, re.M)
 
 
-def test_unknown_in_reset(tmp_path):
-    # s5 without rst follows an unknown test level during reset
-    rtl = edited_rtl(tmp_path, "assign on5 = ~rst & test & ~preset & open4;",
-                     "assign on5 = test & ~preset & open4;")
-    values = figures(run_bench(tmp_path, "--rtl", rtl))
-    assert values["unknown_outputs"] > 0
+def test_planted_glitch_is_counted(tmp_path):
+    # s5 closes for 300 ps when test rises under reset, where it should stay open
+    rtl = edited_rtl(tmp_path, "switch_read want_s5 (.rst(rst), .read_n(read_n), .want(want5));",
+                     "logic want5_read, test_seen;\n  assign #300 test_seen = test;\n"
+                     "  assign want5 = want5_read | (rst & test & ~test_seen);\n"
+                     "  switch_read want_s5 (.rst(rst), .read_n(read_n), .want(want5_read));")
+    result = run_bench(tmp_path, "--rtl", rtl, "--seeds", "1")
+    assert figures(result)["glitches"] > 0
+    counts = source_counts(result, "rtl")
+    assert counts["glitches"] > 0
+    assert (counts["failures"], counts["overlaps"]) == (0, 0)
+    assert re.search(r"^glitch: copy 0, .*s5b? changed \d+ times, 0 allowed \[rtl\]$", result.stdout, re.M)
+
+
+def test_unknown_after_rst_is_counted(tmp_path):
+    # a claim that holds itself through its ready stays unknown once it has been
+    rtl = edited_rtl(tmp_path, "assign claim = ~(want_n & ready_n & start_n & sb);",
+                     "assign claim = ~(ready_n & start_n & sb);")
+    result = run_bench(tmp_path, "--rtl", rtl, "--seeds", "1")
+    assert figures(result)["unknown_outputs"] > 0
+    assert source_counts(result, "rtl")["unknown"] > 0
 
 
 def test_missing_rtl_fails(tmp_path):
     result = run_bench(tmp_path, "--rtl", str(tmp_path / "absent.sv"))
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_garbled_rtl_fails(tmp_path):
+    rtl = edited_rtl(tmp_path, "  assign held = ~&clear_n;", "  assign held = ~&clear_n")
+    result = run_bench(tmp_path, "--rtl", rtl, "--seeds", "1")
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+@pytest.mark.parametrize("old, new", [
+    ("sg13g2_nand4_1", "sg13g2_nand9_1"),
+    (" sg13g2_o21ai_1", " vdd sg13g2_o21ai_1"),
+    ("sg13_hv_nmos", "sg13_hv_pmos"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new):
+    text = open(NETLIST).read()
+    assert old in text
+    netlist = tmp_path / "control.spice"
+    netlist.write_text(text.replace(old, new, 1))
+    result = run_bench(tmp_path, "--netlist", str(netlist), "--seeds", "1")
     assert result.returncode != 0
     assert "failures =" not in result.stdout
 
@@ -88,6 +137,25 @@ def test_missing_rtl_fails(tmp_path):
 def test_garbled_output_fails(tmp_path, body):
     bench = tmp_path / "garbled_tb.sv"
     bench.write_text(f"module control_tb;\n  initial begin\n    {body}\n    $finish;\n  end\nendmodule\n")
-    result = run_bench(tmp_path, "--bench", str(bench))
+    result = run_bench(tmp_path, "--bench", str(bench), "--seeds", "1")
     assert result.returncode != 0
     assert "failures =" not in result.stdout
+
+
+GOOD_COUNTS = "\n".join([f"{name} = {value}" for name, value in zip(logic.COUNTS, (3, 90, 80, 0, 0, 0, 0))]
+                        + [logic.END])
+
+
+def test_counts_reads_every_figure():
+    assert logic.counts(GOOD_COUNTS) == dict(zip(logic.COUNTS, (3, 90, 80, 0, 0, 0, 0)))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace(logic.END, ""),
+    lambda text: text.replace("glitches = 0", "glitches = many"),
+    lambda text: text.replace("overlaps = 0\n", ""),
+    lambda text: text + "\noverlaps = 0",
+])
+def test_counts_fails_on_garbled_output(edit):
+    with pytest.raises(logic.BenchError):
+        logic.counts(edit(GOOD_COUNTS))

@@ -1,4 +1,4 @@
-"""Self-checking logic bench and reset test of the control logic."""
+"""Self-checking logic bench of the control logic: the RTL, its synthesis and the routed netlist."""
 
 import argparse
 import json
@@ -10,17 +10,19 @@ import subprocess
 import sys
 import tempfile
 
-ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = f"{STDCELL}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_SPICE = f"{STDCELL}/spice/sg13g2_stdcell.spice"
-SEEDS = range(1, 9)
+SEEDS = 8
 DELAY_PS = (10, 100)
 INPUTS = ("rst", "test", "preset")
 OUTPUTS = ("s1", "s1b", "s2", "s2b", "s3", "s3b", "s4", "s4b", "s5", "s5b")
 PORTS = INPUTS + OUTPUTS
 PULLED_DOWN = {"test", "preset"}
-COUNTS = ("copies", "checks", "overlaps", "glitches", "failures", "unknown_outputs")
+COUNTS = ("copies", "checks", "changes", "overlaps", "glitches", "failures", "unknown_outputs")
+FIGURES = ("failures", "overlaps", "glitches", "unknown_outputs")
 END = "logic bench complete"
 
 
@@ -28,10 +30,13 @@ class BenchError(Exception):
     pass
 
 
-def run(command, folder, log_name):
+def run(command, folder, log_name, timeout=600):
     log_path = os.path.join(folder, log_name)
     with open(log_path, "w") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{command[0]} ran past {timeout} s, see {log_path}") from None
     with open(log_path) as log:
         text = log.read()
     if result.returncode != 0:
@@ -269,7 +274,7 @@ def gate_module(name, aliases, instances, functions, seed):
     return "\n".join(lines)
 
 
-def write_copies(sources, liberty, folder):
+def write_copies(sources, liberty, folder, seeds):
     """Writes gates.v and gate_copies.svh, and returns the source of each copy, copy 0 being the RTL."""
     types = {kind for _, instances in sources.values() for _, kind, _ in instances}
     if not types:
@@ -284,7 +289,7 @@ def write_copies(sources, liberty, folder):
         fed_back = read_back(aliases, cells, functions)
         print(f"{source}: {len(cells)} cells ({', '.join(kinds)}), "
               f"outputs read back by the gates: {' '.join(fed_back) or 'none'}")
-        for seed in SEEDS:
+        for seed in range(1, seeds + 1):
             copy = len(owners)
             name = f"control_{source}_{seed}"
             modules.append(gate_module(name, aliases, cells, functions, seed))
@@ -329,12 +334,14 @@ def counts(output):
     return values
 
 
-def measure(rtl, bench, netlist, liberty, cell_spice, folder):
+def measure(rtl, bench, netlist, liberty, cell_spice, folder, seeds=SEEDS):
     for path in (rtl, bench, netlist, liberty, cell_spice):
         if not os.path.isfile(path):
             raise BenchError(f"missing file {path}")
+    if seeds < 1:
+        raise BenchError("at least one seed of cell delays is needed")
     sources = {"synthesis": synthesise(rtl, liberty, folder), "netlist": read_netlist(netlist, cell_spice)}
-    owners = write_copies(sources, liberty, folder)
+    owners = write_copies(sources, liberty, folder, seeds)
     output = simulate(rtl, bench, folder, len(owners))
     for line in output.splitlines():
         if line.startswith(("overlap:", "mismatch:", "unknown:", "glitch:")):
@@ -344,15 +351,20 @@ def measure(rtl, bench, netlist, liberty, cell_spice, folder):
     values = counts(output)
     if values["copies"] != len(owners):
         raise BenchError(f"the bench ran {values['copies']} copies, not {len(owners)}")
-    per_copy = re.findall(r"(?m)^copy (\d+): (\d+) failures, (\d+) unknown, (\d+) glitches$", output)
-    if sorted(int(copy) for copy, *_ in per_copy) != list(range(len(owners))):
+    per_copy = {int(found[0]): [int(value) for value in found[1:]] for found in re.findall(
+        r"(?m)^copy (\d+): (\d+) failures, (\d+) overlaps, (\d+) glitches, (\d+) unknown$", output)}
+    if sorted(per_copy) != list(range(len(owners))):
         raise BenchError("the simulation did not print every copy's counts")
+    for column, name in enumerate(FIGURES):
+        if sum(found[column] for found in per_copy.values()) != values[name]:
+            raise BenchError(f"the copies' {name.replace('_', ' ')} do not add up to the total")
     for source in ("rtl", *sources):
-        totals = [sum(int(found[column]) for found in per_copy if owners[int(found[0])].split()[0] == source)
-                  for column in (1, 2, 3)]
-        print(f"{source}: {totals[0]} failures, {totals[1]} unknown outputs, {totals[2]} glitches")
-    print(f"{values['checks']} settled checks on each of {len(owners)} copies: the RTL, and the synthesis "
-          f"and the netlist with cell delays of seeds {SEEDS[0]} to {SEEDS[-1]}")
+        totals = [sum(found[column] for copy, found in per_copy.items() if owners[copy].split()[0] == source)
+                  for column in range(len(FIGURES))]
+        print(f"{source}: {totals[0]} failures, {totals[1]} overlaps, {totals[2]} glitches, "
+              f"{totals[3]} unknown outputs")
+    print(f"{values['changes']} pin changes and {values['checks']} settled checks on each of {len(owners)} "
+          f"copies: the RTL, and the synthesis and the netlist with cell delays of seeds 1 to {seeds}")
     return values
 
 
@@ -365,6 +377,7 @@ def main():
                         or os.path.join(ROOT, "spice", "control.spice"))
     parser.add_argument("--liberty", default=os.path.join(pdk, LIBERTY))
     parser.add_argument("--cell-spice", default=os.path.join(pdk, CELL_SPICE))
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="gate-level copies of each source")
     arguments = parser.parse_args()
     paths = [os.path.abspath(path) for path in (arguments.rtl, arguments.bench, arguments.netlist,
                                                 arguments.liberty, arguments.cell_spice)]
@@ -376,13 +389,13 @@ def main():
     folder = os.path.join(os.path.abspath(folder), "logic")
     os.makedirs(folder, exist_ok=True)
     try:
-        values = measure(*paths, folder)
+        values = measure(*paths, folder, arguments.seeds)
     except (BenchError, OSError, ValueError, KeyError) as error:
         sys.exit(f"logic: {error}")
     finally:
         if scratch:
             shutil.rmtree(scratch, ignore_errors=True)
-    for name in ("overlaps", "glitches", "failures", "unknown_outputs"):
+    for name in FIGURES:
         print(f"{name} = {values[name]}")
 
 
