@@ -57,13 +57,16 @@ model-records: layout
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := chargeloop loop bufferoffset testpin supply function
 
+# every run is made, and the target fails at the end if any of them failed
 crossings: layout
-	@for corner in $(CROSSINGS); do \
+	@failed=""; \
+	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
 			signoff sim signoff/crossings/itapek_crossings.toml $$bench --corner $$corner \
-				--out build/crossings/$$corner/$$bench || exit 1; \
+				--out build/crossings/$$corner/$$bench || failed="$$failed $$bench@$$corner"; \
 		done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # the datasheet's curves, from the last make test and make model-records
 datasheet-plots:
