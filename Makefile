@@ -57,16 +57,17 @@ model-records: layout
 CROSSINGS := ff_hot_low ss_hot_low ss_cold_high ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := chargeloop loop bufferoffset testpin supply function
 
-# every run is made, and the target fails at the end if any of them failed
+# every run is made, CROSSINGS_JOBS at a time, each into its own folder and log; the target fails at
+# the end if any run failed
+CROSSINGS_JOBS ?= 8
+
 crossings: layout
-	@failed=""; \
-	for corner in $(CROSSINGS); do \
-		for bench in $(CROSSING_BENCHES); do \
-			signoff sim signoff/crossings/itapek_crossings.toml $$bench --corner $$corner \
-				--out build/crossings/$$corner/$$bench || failed="$$failed $$bench@$$corner"; \
-		done; \
-	done; \
-	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
+	@mkdir -p build/crossings
+	@printf '%s\n' $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(corner)/$(bench))) | \
+		xargs -P $(CROSSINGS_JOBS) -n 1 sh -c 'signoff sim signoff/crossings/itapek_crossings.toml \
+			$${0#*/} --corner $${0%/*} --out build/crossings/$$0 > build/crossings/$${0%/*}.$${0#*/}.log 2>&1 \
+			|| { echo "crossing run $$0 failed"; exit 1; }'; \
+	status=$$?; cat build/crossings/*.log; exit $$status
 
 # the datasheet's curves, from the last make test and make model-records
 datasheet-plots:

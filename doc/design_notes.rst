@@ -361,17 +361,19 @@ the latch-up reach of its taps. The crest release now reads +2.95, +4.57 and +2.
 
 Operating point of the mismatch samples
 ---------------------------------------
-
-In the clean-clone `signoff run` of the second cut, the operating point of four of the five tt samples of
+ In the clean-clone `signoff run` of the second cut, the operating point of four of the five tt samples of
 peak10k failed gmin stepping. Three converged by source stepping and sample 4 only by ngspice's transient
 operating point. Every whole-circuit testbench now gives the analog nets (hold, g, the core's and the buffer's
-internal nets) their reset levels as ``.nodeset``, and all five samples at every corner converge without source
-stepping. In the 50-sample run of ``make montecarlo`` on commit 3d321ab, sample 28 stopped with a time step too
-small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. Its log shows that gmin
-stepping had failed and the operating point came from source stepping (sample 28 run again on that commit with
-``signoff sim --samples 28``). With the nodesets and the gmin of 1e-15 S that every testbench now has, sample 28
-finds its operating point directly and runs: in 50 samples at tt on commit d5d12ad (``signoff sim`` of peak10k
-with 50 samples, as ``make montecarlo`` runs it), every sample ran and sample 28 read +6.65 mV at worst.
+internal nets) their reset levels as ``.nodeset``, and all five samples at every corner converge without
+source stepping. In the 50-sample run of ``make montecarlo`` on commit 3d321ab, sample 28 stopped with a time
+step too small at the reset edge at 20 us, at the bias network's node nx1, and gave no figure. Its log shows
+that gmin stepping had failed and the operating point came from source stepping (sample 28 run again on that
+commit with ``signoff sim --samples 28``). With the nodesets and the gmin of 1e-15 S that every testbench now
+has, sample 28 finds its operating point directly and runs: in 50 samples at tt on commit d5d12ad (``signoff
+sim`` of peak10k with 50 samples, as ``make montecarlo`` runs it), every sample ran and sample 28 read +6.65
+mV at worst. On the final circuit (``make montecarlo`` on commit f735df7, arbitrated control netlist with the
+pin edges paced) all 50 samples ran again; sample 28 is still the worst at +6.651 mV, and the worst error per
+sample has a mean of +2.189 mV and a sigma of 1.245 mV (mean plus 3 sigma +5.924 mV).
 
 Lockout fault
 -------------
@@ -419,7 +421,7 @@ at the three corners (``signoff sim``, before commit 91a8862), the model agrees 
 blocks are those of this revision, set the model beside whole-circuit runs at 1, 10, 30 and 100 kHz at 50, 150
 and 300 mV and two envelope cases at each corner: they agree within 2 mV at all 42 points, at worst -0.73 mV
 (ff_hot, 150 mV, 100 kHz). The largest error, +12.66 mV from the model and +12.92 mV from the transistors, is
-at 1 kHz and 50 mV at ff_hot. That run's control netlist was the arbitrated one described below.
+at 1 kHz and 50 mV at ff_hot. That run's control netlist was the arbitrated one of the main line, without the pacing at the pin edges (see "Time step at the pin edges").
 
 Circuit fault for the model
 ---------------------------
@@ -460,7 +462,7 @@ Hand-written control netlist
 
 The hand-written transistor netlist of the first cut showed 4 overlaps of S4 and S5 in gate-level copies with
 seeded delays (seed 1, reset to test read with rst falling as test rises) and 24 glitches of S4. It is replaced
-by the netlist that ``scripts/control_netlist.py`` writes from the flow's routed netlist, which shows none.
+by the netlist that ``flow/control_netlist.py`` writes from the flow's routed netlist, which shows none.
 
 Loops in the timing analysis
 ----------------------------
@@ -479,25 +481,59 @@ tables, so the inputs have 2.5 ns. Port buffers sat outside the interlock loops,
 close before the port it waited on had opened (up to 0.18 V on both gates of a forbidden pair in a transient at
 tt); the flow inserts none.
 
-Arbitrated control logic, not merged
-------------------------------------
+Interlocks under pin skew
+-------------------------
 
-The interlocks of this RTL wait on the state of the switches they must not overlap, but not on their requests,
-so with the pins changed apart a switch can be requested again before its partner is seen open (R28). A revision
-with an arbiter of two grant gates for each forbidden pair, a logic bench that changes one, two and three pins
-with skews of 0 to 12 ns, the routed netlist timed as it is with 40 loop arcs cut in the SDC, and a die of
-32.6 um by 31.2 um in place of 95 um by 95 um, is kept on the branch ``arbiter``. Its logic bench found no
-failure, overlap, glitch or unknown output in the RTL, its synthesis and the routed netlist, where this RTL's
-synthesis copies show 1,579 overlaps and the routed netlist's 1,839 under the same skews, and its flow met
-every row (slack 0.552 ns slow and 0.200 ns fast).
+Each switch of the second RTL waited on the state of the switches it must not overlap, but not on their
+requests. With the pins changed apart, the decode passed through modes between the two states, and a switch
+could be requested again before its partner was seen open (R28): the previous RTL showed 1,579 overlaps in its
+synthesis copies and 1,839 in the routed netlist's when the logic bench changed two and three pins with skews of
+0 to 12 ns, and 142 glitches even in the RTL (logic bench on commit d5d12ad). Each pair that must never
+conduct together now has an arbiter of two grant gates. A switch claims its grants from the moment it is wanted
+until its driver has opened it again, so its partner waits on its request as well as its state. Two claims that
+arrive within a gate delay can leave both grants given for a moment, so a grant acts only through a clear gate
+that reads the claim, its own grant and the partner's at once, and a switch starts only when every clear is
+given. Each mode is decoded by one gate that reads every pin it depends on, so S5 sees no test read between
+normal and preset. The logic grew from 16 to 61 cells, and the die shrank from 95 um by 95 um to 32.6 um by
+31.2 um once the platform's TopMetal rings and straps gave way to a grid of its own.
 
-It is not merged because the whole circuit with its netlist stopped with a time step too small at the deep
-n-well diode that stands in for S1's well junction, just after S1 opens: as reset released at 20 us in 6 of 50
-mismatch samples of ``make montecarlo`` and in the CI run of commit 91a8862 (envelope, peak10k, peak1k,
-step100k and testpin at one corner or sample each), and at the end of a preset in testpin at ff_hot. A gmin of
-1e-14 S in place of 1e-15 S let sample 1 finish with the same errors to 0.002 mV, but the CI run of commit
-df1ebb9 still stopped in peak10k at ss_cold (sample 3) and in testpin at ff_hot. The cause in the arbitrated
-drivers' edges at S1 was not found, so R28, R30 and R39 stay open.
+The planted fault s3_skips_s1 drops S3's clear against S1. Every settled mode stays right and the RTL copy,
+which has no delays, shows nothing, but the synthesis copies show 26 overlaps with skewed pins, so it is a
+different slip from preset_over_reset, which breaks the settled modes.
+
+Timing of the routed netlist
+----------------------------
+
+The previous flow disconnected twelve inputs of the state detectors before timing (R30), so the outputs were
+timed lighter than routed. The routed netlist is now timed as it is, with 40 loop arcs cut by
+``set_disable_timing`` in ``flow/control.sdc``. The OpenSTA on this machine levels its timing graph without
+regard to those cuts and removed arcs of its own choosing, one of which left s2 and s2b unconstrained, so
+``flow/run.py`` times each instance with a cut input as a copy of its cell whose Liberty view lacks the cut arcs,
+with the same pins, capacitances and layout. The check that fails on a loop left for OpenSTA to break stays.
+
+Time step at the pin edges
+--------------------------
+ With the arbitrated netlist, whole-circuit transients stopped with a time step too small a few nanoseconds
+into a pin edge: as reset released at 20 us in 6 of 50 mismatch samples of ``make montecarlo`` on commit
+91a8862, in that commit's CI run (envelope, peak10k, peak1k, step100k and testpin at one corner or sample
+each), at the end of a preset in testpin at ff_hot, and in two crossing runs at 0 C. The log names the deep
+n-well diode that stands in for S1's well junction, or the bias nets nbias and pbias, or the core's replica
+node. None of these is the cause. In the failing sample 1, the accepted point 1.5 ns into the reset edge is
+the same to the microvolt as in a run that goes on, with rst at 0.85 V and no switch line moved yet (the logic
+switches 2 to 4 ns into the edge). Every step from that point fails to converge, the first one and each
+shorter retry, down to 2.5e-19 s. Iteration limits of 200 in place of 10 and a truncation tolerance of 1000 in
+place of 7 left such failures in place, and gmin of 1e-14 S, a node tolerance of 10 uV, 2 fF on each logic net
+and the trapezoidal method each moved the failures to other samples without removing them.
+
+The 50 mismatch samples of peak10k at tt, each cut off at 20.2 us and run with the reset edge at 20 us and
+shifted by 0.13, 0.26, 0.39 and 0.52 ns, make 250 releases of reset. The arbitrated netlist stopped in 6 of
+the 50 unshifted releases and in 7 of the 200 shifted ones; the previous control netlist ran all 200. A
+breakpoint every 0.25 ns for the 30 ns from each pin edge (``benches/pace.inc``), which keeps the steps there
+short, ran all 200 shifted releases and all 50 unshifted ones; breakpoints every 0.2 ns over 30 ns also ran
+all 200. Every whole-circuit testbench and the model's transistor deck now place a pace instance at each edge
+of rst, test and preset. It shortens the steps only inside those windows, so the figures outside them are
+those of the same circuit with finer steps at the edges. With the pacing, ``make montecarlo`` on commit
+f735df7 ran all 50 samples over the full run, where commit 91a8862 lost 6.
 
 Operating point with the generated control netlist
 --------------------------------------------------

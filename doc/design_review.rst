@@ -242,10 +242,12 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
    * - R28
      - The interlocks depend on gate delays under skewed pin changes.
      - high
-     - Each switch waits on its partners' requests as well as their states.
-     - Not covered yet. An arbitrated revision with a logic testbench of skewed pins (0 failures, overlaps
-       and glitches) is on the branch ``arbiter``, not merged, because its netlist stops whole-circuit
-       transients at S1's well diode (design notes, "Arbitrated control logic, not merged").
+     - Each forbidden pair has an arbiter: a switch claims its grants from its request until it has opened
+       again, and starts only when every grant is clear. Each mode is decoded by one gate.
+     - ``logic`` changes one, two and three pins with skews of 0 to 12 ns in every order, counts an unknown
+       output as closed and drives rst unknown: LOGIC_COUNTS for the RTL, its synthesis and the routed
+       netlist (rows logic_bench, logic_reset, own rows logic_overlaps and logic_glitches). The planted
+       fault s3_skips_s1 shows only under skew and fails logic_overlaps.
    * - R29
      - Settling against a second detector hides a fault or a tail that both share.
      - medium
@@ -256,8 +258,10 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
    * - R30
      - The flow times the state detectors with twelve pins cut.
      - medium
-     - The routed netlist timed as it is.
-     - Not covered yet on the main line; timed as routed on the branch ``arbiter`` (see R28).
+     - The routed netlist timed as it is, with 40 loop arcs cut by set_disable_timing and the loop check
+       kept.
+     - ``flow``: slack 0.552 ns slow and 0.200 ns fast (hold, rst to s2); longest paths 4.60 and 1.91 ns,
+       from preset or test through S3's and S1's arbiter to S4's driver.
    * - R31
      - The model misses the comparator's large-signal delay and compares unlike things.
      - medium
@@ -315,11 +319,11 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - The interlock rule named no pairs and could not be met as written.
      - high
      - The five pairs listed, skews in ns, rst unknown handled.
-     - Not covered yet on the main line; on the branch ``arbiter`` (see R28).
+     - ``logic`` (see R28). The largest skew, 12 ns, covers the 4.6 ns longest routed path at the slow
+       corner, an opening driver and the 5 ns pin edge.
 
 Of the smaller findings of the review of the built detector, ``scripts/settling.py`` and ``scripts/inl.py``
 reject NaN and infinite samples, with tests; the noise-bias test checks a known answer worked out in its
-comments; ``model/decks/hold_current.sp`` joins g to out through S3 from the switches' netlist; and the droop and
-test-read plots are redrawn by ``doc/plots.py`` with the sign kept and a panel of the hold minus its target, but
-the committed PNGs are not yet drawn again. Not covered yet on the main line: the control-netlist test still
-skips when the kit is missing (mended on the branch ``arbiter``).
+comments; the control-netlist test fails when the kit is missing; ``model/decks/hold_current.sp`` joins g to out
+through S3 from the switches' netlist; the droop plot keeps the sign and marks which hold each point is; the
+test-read plot has a panel of the hold minus its target in mV; and the planted faults are counted as six.
