@@ -3,11 +3,11 @@ Crossings
 
 The three locked corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V,
 70 C, passives bcs). The specification's ranges allow five more crossings, and each block's shortest testbench
-was run once at each of them, outside CI, with the core extracted from its drawing as in the signoff runs. The corners are defined in
-``signoff/crossings/itapek_crossings.toml``, which holds no rows, and ``make crossings`` runs the benches below
-one after the other through ``signoff sim``. The figures here come from one ``signoff sim`` of those
-benches at the five crossings on commit 91a8862 (the revised comparator and the control netlist with its
-arbiters), three runs at a time.
+was run once at each of them, outside CI, with the core extracted from its drawing as in the signoff runs. The
+corners are defined in ``signoff/crossings/itapek_crossings.toml``, which holds no rows, and ``make
+crossings`` runs the benches below through ``signoff sim``, eight runs at a time. The figures here come from
+``make crossings`` on commit b69a9d9 (the revised comparator, the control netlist with its arbiters, and a
+breakpoint every 0.25 ns for 30 ns at each pin edge).
 
 .. list-table::
    :header-rows: 1
@@ -59,16 +59,16 @@ in the first column.
      - ss_cold_bcs
      - ff_hot_wcs
    * - held error, three cases (function, mV), within ±15
-     - 2.79 to 5.78
+     - 2.79 to 5.80
      - 2.44 to 9.21
-     - 0.20 to 14.09
-     - run failed
-     - 0.59 to 4.25
+     - 0.19 to 13.95
+     - 1.70 to 4.42
+     - 0.61 to 4.22
    * - hold against vcm at the end of a reset (function, mV), within ±2
      - 0.001
      - 0.004
      - 0.027
-     - run failed
+     - 0.057
      - 0.001
    * - charge loop margin, 0.1 uA to the full current (chargeloop, deg), 45 or more
      - 60.5
@@ -115,19 +115,19 @@ in the first column.
    * - tp against the hold (testpin, mV), within ±2
      - -0.65 to -0.34
      - -0.66 to -0.33
-     - run failed after two readings of -0.39
+     - -0.45 to -0.27
      - -0.49 to -0.28
      - -0.56 to -0.34
    * - hold change across a test-read entry (testpin, mV), within ±0.5
      - -0.12 to -0.07
-     - -0.02 to -0.02
-     - run failed
-     - -0.02 to -0.01
+     - -0.02
+     - -0.01
+     - -0.02
      - 0.01 to 0.05
    * - idle supply current (supply, uA)
      - 6.76
      - 6.70
-     - 6.91
+     - 6.90
      - 6.74
      - 6.93
    * - supply current with a 300 mV, 100 kHz input (supply, uA)
@@ -137,16 +137,16 @@ in the first column.
      - 5.49
      - 5.93
 
-Two runs failed. The function testbench at ss_cold_bcs stopped at 225 us and the testpin testbench at
-ss_cold_high at 2 ms, both with a time step too small at the kit's deep n-well diode that stands in for S1's
-well junction on the hold, at 0 C. The same testbenches ran at ss_cold (also 0 C) in every signoff run. The
-failures are recorded here and were not mended; a run at those crossings gives no figure for the rows they
-carry.
+All 30 runs ran, and none found its operating point by source stepping. In the run of commit 91a8862, before
+the pin edges were paced, the function testbench at ss_cold_bcs and the testpin testbench at ss_cold_high had
+stopped with a time step too small at the deep n-well diode that stands in for S1's well junction (design notes,
+"Time step at the pin edges"); both ran here.
 
-Every figure that was printed holds its row. The worst is the held error of the reset released at a crest at
-ss_cold_high, +14.09 mV against ±15 mV, with 1.1 mV of margin; at ss_cold the same case reads +4.57 mV. Its
-cause was not analysed, and it is a finding for the next revision of the comparator. The buffer's
-DC loop gain at 0.9 V falls to 52 dB at both crossings with a hot 1.08 V supply, against the 60 dB design
-target of the follower. The held error and the test-pin reading at those crossings stay within their rows, and
-no locked row covers the gain itself, so the shortfall is recorded here and in the design review (R16). The
-buffer's input gate draws 18 pA at ff_hot_low against 5.8 pA at ff_hot_wcs.
+Every figure holds its row. The worst is the held error of the reset released at a crest at ss_cold_high:
+the hold ends at 0.91613 V for a crest of 0.90218 V, +13.95 mV against ±15 mV, with 1.05 mV of margin, where
+the same case reads +4.57 mV at ss_cold in the signoff runs. Its cause was not analysed, and it is a finding for
+the next revision of the comparator. The buffer's DC loop gain at 0.9 V falls to 52 dB at both crossings with a
+hot 1.08 V supply, against the 60 dB design target of the follower. The held error and the test-pin reading at
+those crossings stay within their rows, and no locked row covers the gain itself, so the shortfall is recorded
+here and in the design review (R16). The buffer's input gate draws 18 pA at ff_hot_low against 5.8 pA at
+ff_hot_wcs.

@@ -361,7 +361,8 @@ the latch-up reach of its taps. The crest release now reads +2.95, +4.57 and +2.
 
 Operating point of the mismatch samples
 ---------------------------------------
- In the clean-clone `signoff run` of the second cut, the operating point of four of the five tt samples of
+
+In the clean-clone `signoff run` of the second cut, the operating point of four of the five tt samples of
 peak10k failed gmin stepping. Three converged by source stepping and sample 4 only by ngspice's transient
 operating point. Every whole-circuit testbench now gives the analog nets (hold, g, the core's and the buffer's
 internal nets) their reset levels as ``.nodeset``, and all five samples at every corner converge without
@@ -415,13 +416,12 @@ hold 20 mV below to 10 mV above the crest. At 200 mV and 10 kHz the charge devic
 current is only 0.1 to 0.55 nA, under the 1 nA at which the delay is read, so no delay is found there. At
 100 kHz a hold 5 mV under the crest ends 4.25 mV under it (tt, 200 mV), and one 2 mV under is not charged at
 all, which is the shortfall that the envelope testbench shows. The other items were mended at their cause, and
-the noise bias stays a printed estimate. With the model testbench
-at the three corners (``signoff sim``, before commit 91a8862), the model agrees with the whole circuit to
--0.02, -0.04 and -0.02 mV at tt, ss_cold and ff_hot. ``make model-records`` on commit 91a8862, whose analog
-blocks are those of this revision, set the model beside whole-circuit runs at 1, 10, 30 and 100 kHz at 50, 150
-and 300 mV and two envelope cases at each corner: they agree within 2 mV at all 42 points, at worst -0.73 mV
-(ff_hot, 150 mV, 100 kHz). The largest error, +12.66 mV from the model and +12.92 mV from the transistors, is
-at 1 kHz and 50 mV at ff_hot. That run's control netlist was the arbitrated one of the main line, without the pacing at the pin edges (see "Time step at the pin edges").
+the noise bias stays a printed estimate. @@MODELRUNS@@
+
+The crest transients run the analog blocks without the control logic, with the switch lines driven as in
+normal mode, so ``model/decks/hold_node.inc`` restates the rest of the top level around the hold (hold
+capacitor, S1's well diodes, wire loads), as the droop testbench restates all of it. ``tests/test_hold_node.py``
+fails when that copy and ``spice/itapek.spice`` differ.
 
 Circuit fault for the model
 ---------------------------
@@ -471,15 +471,15 @@ OpenSTA breaks every combinational loop where its search first meets it, whether
 disables an arc of that loop. In the first routed runs of the kept-module RTL it broke the loops on decode
 paths (rst to s3 through a gate that synthesis had shared between rst and the state of S2, and rst to s4
 through a gate shared with the state of S2 again), which would have left those paths untimed. The final
-analysis in ``flow/run.py`` therefore opens every loop at the inputs of the state detectors before the timing
-graph is built, and fails if OpenSTA still finds a loop. The flow's own repair runs with OpenSTA's cuts, so
-only the final analysis is judged.
+analysis of that revision therefore opened every loop at the inputs of the state detectors before the timing
+graph was built (see "Timing of the routed netlist" for what replaced it), and failed if OpenSTA still found a
+loop. The flow's own repair runs with OpenSTA's cuts, so only the final analysis is judged.
 
-The flow's stock utilisation setting left the power grid without room for its straps (PDN-0185), so the die and
-core areas are fixed. An input transition of 3.0 ns for the tester's 5 ns edges ran past the end of the cells'
-tables, so the inputs have 2.5 ns. Port buffers sat outside the interlock loops, so a switch could start to
-close before the port it waited on had opened (up to 0.18 V on both gates of a forbidden pair in a transient at
-tt); the flow inserts none.
+The flow's stock utilisation setting left the power grid without room for its straps (PDN-0185), so the die
+and core areas are fixed. An input transition of 3.0 ns for the tester's 5 ns edges ran past the end of the
+cells' tables, so the inputs have 2.5 ns. Port buffers sat outside the interlock loops, so a switch could
+start to close before the port it waited on had opened (up to 0.18 V on both gates of a forbidden pair in a
+transient at tt); the flow inserts none.
 
 Interlocks under pin skew
 -------------------------
@@ -513,7 +513,8 @@ with the same pins, capacitances and layout. The check that fails on a loop left
 
 Time step at the pin edges
 --------------------------
- With the arbitrated netlist, whole-circuit transients stopped with a time step too small a few nanoseconds
+
+With the arbitrated netlist, whole-circuit transients stopped with a time step too small a few nanoseconds
 into a pin edge: as reset released at 20 us in 6 of 50 mismatch samples of ``make montecarlo`` on commit
 91a8862, in that commit's CI run (envelope, peak10k, peak1k, step100k and testpin at one corner or sample
 each), at the end of a preset in testpin at ff_hot, and in two crossing runs at 0 C. The log names the deep
