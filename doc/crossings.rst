@@ -142,11 +142,11 @@ the pin edges were paced, the function testbench at ss_cold_bcs and the testpin 
 stopped with a time step too small at the deep n-well diode that stands in for S1's well junction (design notes,
 "Time step at the pin edges"); both ran here.
 
-Every figure holds its row. The worst is the held error of the reset released at a crest at ss_cold_high:
-the hold ends at 0.91613 V for a crest of 0.90218 V, +13.95 mV against ±15 mV, with 1.05 mV of margin, where
-the same case reads +4.57 mV at ss_cold in the signoff runs. Its cause was not analysed, and it is a finding for
-the next revision of the comparator. The buffer's DC loop gain at 0.9 V falls to 52 dB at both crossings with a
-hot 1.08 V supply, against the 60 dB design target of the follower. The held error and the test-pin reading at
-those crossings stay within their rows, and no locked row covers the gain itself, so the shortfall is recorded
-here and in the design review (R16). The buffer's input gate draws 18 pA at ff_hot_low against 5.8 pA at
-ff_hot_wcs.
+Every figure holds its row. The worst is the held error of the reset released at a crest at ss_cold_high: the
+hold ends at 0.91613 V for a crest of 0.90218 V, +13.95 mV against ±15 mV, with 1.05 mV of margin, where the
+same case reads +4.62 mV at ss_cold in the release run of commit 4b5e52c. Its cause was not analysed, and it
+is a finding for the next revision of the comparator. The buffer's DC loop gain at 0.9 V falls to 52 dB at
+both crossings with a hot 1.08 V supply, against the 60 dB design target of the follower. The held error and
+the test-pin reading at those crossings stay within their rows, and no locked row covers the gain itself, so
+the shortfall is recorded here and in the design review (R16). The buffer's input gate draws 18 pA at
+ff_hot_low against 5.8 pA at ff_hot_wcs.

@@ -10,11 +10,12 @@ preset it through the same pin.
 A continuous-time comparator gates an sg13_hv PMOS charge device onto a 10 pF hold capacitor, and the
 comparator's inverting input senses the hold, so the hold charges up to the input's crest and then stops. A
 quarter copy of the charge current in the comparator's load diode turns comparator and charge device into a
-transconductor, so the current tapers off as the hold nears the input. The comparator's second stage has a small
-pull-up and a sink that follows the current of the pair's vin side, so the sink is off while holding and the
-charge gate starts towards turn-on as vin nears the hold. The hold then follows an amplitude that rises over
-many periods, or steps up by a few mV without a reset, at 100 kHz. An off replica of the charge device cancels its leakage through an hv NMOS mirror.
-A current-mirror OTA buffers the hold into the 2 pF ADC load. No error is trimmed.
+transconductor, so the current tapers off as the hold nears the input. The comparator's second stage has a
+small pull-up and a sink that follows the current of the pair's vin side, so the sink is off while holding and
+the charge gate starts towards turn-on as vin nears the hold. The hold then follows an amplitude that rises
+over many periods, or steps up by a few mV without a reset, at 100 kHz. An off replica of the charge device
+cancels its leakage through an hv NMOS mirror. A current-mirror OTA buffers the hold into the 2 pF ADC load.
+No error is trimmed.
 
 Block diagram
 -------------
@@ -108,9 +109,9 @@ Modes
      - S1, S4
      - preset: the tester's level on tp reaches the hold; the charge device is locked out
 
-Reset dominates, so test and preset may be unknown while rst is high. The control logic is break-before-make:
-S3 never conducts together with S1, S2 or S4, and S4 never with S2 or S5, in either half of any switch. The
-logic has no clock.
+Reset dominates, so test and preset may be unknown while rst is high. The control logic is break-before-make
+for the pairs S1 and S3, S2 and S3, S3 and S4, S2 and S4, and S4 and S5, as far as the logic bench shows (see
+Control logic). The logic has no clock.
 
 Timing
 ~~~~~~
@@ -121,11 +122,12 @@ Timing
    * - Step
      - Requirement
    * - reset
-     - rst high for at least 100 us. From a 0.9 V hold, out is then 0.12 to 0.51 mV above vcm over the
-       corners.
+     - rst high for at least 100 us. With a 300 mV input running, out stands +0.04,
+       +0.14 and +0.02 mV from vcm 1 us before rst falls, at tt, ss_cold and
+       ff_hot.
    * - acquire
      - rst low with the input present. The first crest is held, and after a step from 50 to 300 mV at
-       100 kHz out settles within 2 mV in under 8 us.
+       100 kHz out settles within 2 mV of its final level in 7.9 us or less.
    * - read by the ADC
      - any time after the crest. The hold droops by less than 5 mV in 1 ms at 70 C.
    * - test read
@@ -134,14 +136,16 @@ Timing
        tester's 50 pF.
    * - preset
      - test and preset high for 1 ms, with tp forced at 0.6 to 0.9 V through 50 Ohm or less. 290 us after
-       preset falls the hold is within 0.15 mV of the forced level at tt and ss_cold. At ff_hot a preset
-       to 0.6 V has risen by 1.9 mV by then, from the current into the hold at 70 C.
+       preset falls, the hold stands -0.28, -0.20 and -0.12 mV from
+       a forced 0.9 V and +1.66, +1.75 and +4.95 mV from a
+       forced 0.6 V at tt, ss_cold and ff_hot; at ff_hot the current into the hold at 70 C lifts the 0.6 V
+       preset.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``make test`` in a clean clone of commit aec6d96 (``signoff run
-signoff/itapek.toml``, SIGNOFF PASS), unless the text names another run. Extracted means the core
+Every figure below comes from the release run of commit 4b5e52c (``signoff run signoff/itapek.toml
+--release``, SIGNOFF PASS itapek), unless the text names another run. Extracted means the core
 (comparator, charge path, replica, mirror, lockout and S1) simulated from its drawn and extracted layout, with
 bias, buffer, switches and control from their netlists; signoff labels such rows "met on the schematic"
 because those four blocks are not drawn. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs)
@@ -166,15 +170,15 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
    * - Held error of the whole circuit, worst of 300 mV at 100 kHz, 50 mV at 10 kHz and a reset released at
        a crest (mV)
      - within ±15
-     - +2.95
-     - +4.57
+     - +2.89
+     - +4.62
      - +3.92
      - extracted
    * - Held error after amplitudes that rise over 20 periods or step up by 20 or 3 mV without reset, ending at
        300 and 50 mV, at 100 kHz and 10 kHz, worst (mV)
      - within ±8.6
      - -3.02
-     - +4.78
+     - +4.77
      - +7.83
      - extracted
    * - Hold against vcm 1 us before the end of a reset with a 300 mV input running (mV)
@@ -197,9 +201,9 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - extracted
    * - Settling within 2 mV of out's own final level after a step from 50 to 300 mV at 100 kHz (us)
      - 200 or less
-     - 7.83
-     - 7.89
-     - 7.59
+     - 7.79
+     - 7.93
+     - 7.62
      - extracted
    * - Buffer phase margin into 2 pF, worst of three levels (deg)
      - 55 or more
@@ -245,7 +249,7 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - schematic
    * - Supply current, idle in normal mode, reference included (uA)
      - 8 or less
-     - 6.72
+     - 6.73
      - 
      - 
      - extracted
@@ -263,34 +267,47 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - extracted
    * - Model against the transistors, error at 200 mV and 10 kHz (mV)
      - within ±2
-     - -0.25
-     - -0.29
-     - -0.33
+     - -0.023
+     - -0.039
+     - -0.016
      - model and extracted
 
 The errors are positive at 10 kHz and below, because the comparator's sink starts the charge gate towards
-turn-on while vin is still just below the hold, and at ff_hot because the buffer's input gate pushes some
-31 pA into a hold near 0.65 V at 70 C, which the detector cannot undo between crests. That current sets the
-peak error at 1 kHz at ff_hot and the 50 mV envelope cases at 10 kHz there. At 100 kHz the held level sits
-within 3.3 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or
-steps up by 3 or 20 mV. The crest release reads +1.47, +4.05 and +3.01 mV with the core's schematic
-(``signoff sim signoff/itapek.toml function --schematic`` on the same commit), within 1.5 mV of the extracted
-figures. Below 0.1 uA of charge current the charge loop's margin is 20.6 to 61.3 degrees (printed by the
-chargeloop testbench), so the hold overshoot at those currents is given instead.
+turn-on while vin is still just below the hold, and at ff_hot because the buffer's input gate pushes some 31
+pA into a hold near 0.65 V at 70 C, which the detector cannot undo between crests. That current sets the peak
+error at 1 kHz at ff_hot and the 50 mV envelope cases at 10 kHz there. At 100 kHz the held level sits within
+3.26 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or steps
+up by 3 or 20 mV. Below 0.1 uA of charge current the charge loop's margin is 20.6 to 61.3 degrees (printed by
+the chargeloop testbench), so the hold overshoot at those currents is given instead.
 
 Model
 -----
 
-The model in ``model/`` predicts the held error at out as a sum of terms, each from a block simulation at the
-corner: the comparator's trip (the input difference at the middle of its output swing, from a DC sweep of the
-core with the hold forced), the charge device's turn-on drive over the comparator's gain, the charge loop's
-dynamic error (the loop equation integrated over the sine, with the static charge current against the input
-difference and a lag set by the broken loop's phase margin at each current), the injection as the comparator
-turns the charge device off, the droop from the hold's net current, the buffer's follower error, and the bias
-that noise gives a peak detector. The noise term is an estimate from ``.noise`` of the charge path, integrated
-from the signal frequency to the loop's crossover, times the expected maximum of that many independent samples,
-since ngspice devices are silent in transient. A current out of the hold acts over the read only, half a period
-after the last crest; a current into the hold acts from the first crest, because the detector cannot undo it.
+The model in ``model/`` predicts the held error at out crest by crest, with every parameter taken from a
+simulation at the corner:
+
+* the comparator's trip and the charge device's turn-on drive over the comparator's gain, from a DC sweep of
+  the core with the hold forced;
+* the charge loop's large-signal response, from crest transients of the analog blocks on the real hold node
+  (bias, core, buffer and switches with the hold capacitor, S1's well junction and the top-level wire loads;
+  the switch lines driven as in normal mode). One transient runs from a reset through the first crest, and
+  seven start with the hold 20 mV below to 10 mV above the crest. Together they give the hold after the first
+  crest, the delay from vin's crest until the charge device is off, the charge current at the crest, and the
+  map F(x) from the hold's distance to one crest to its distance after it. A crest tops the hold up to a level
+  unless the hold already stands above it, so the same map covers a reset, an amplitude that rises over many
+  crests and a small step up without a reset;
+* the injection as the charge device turns off, from a deck in which a current sink keeps the charge device on
+  at 1 to 30 nA until vin falls, read at the crest current;
+* the droop from the hold's net current, measured with S3 from the switches' netlist, acting over each
+  half period in which the hold is not topped up;
+* the hold capacitance, measured at the node by an AC run at 10 kHz (10.97, 11.97 and 9.98 pF at 0.8 V at tt,
+  ss_cold and ff_hot, against the capacitor's 10 pF);
+* the buffer's follower error at the crest level.
+
+The model's total is the noiseless error that a transient gives, and it is compared with a noiseless transient
+of the whole circuit. The noise bias is printed apart as an estimate, because ngspice devices are silent in
+transient: the comparator's input noise from ``.noise`` integrated from the signal frequency to the loop's
+crossover at the crest current, times the expected maximum of the independent samples that fall near the crests.
 
 Terms at 200 mV and 10 kHz, three periods from reset, read half a period after the last crest (mV):
 
@@ -309,52 +326,57 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
      - +0.07
      - +0.01
      - +0.30
-   * - charge loop, dynamic
-     - +0.23
-     - +0.13
-     - +0.57
+   * - charge loop, large-signal (crest transients)
+     - +0.59
+     - +0.46
+     - +0.96
    * - injection
-     - +0.03
+     - +0.02
      - +0.05
      - -0.02
    * - droop
-     - -0.02
-     - -0.01
-     - +0.16
+     - -0.09
+     - -0.03
+     - +0.14
    * - buffer
      - -0.01
      - +0.01
      - -0.02
-   * - noise bias (estimate from .noise)
-     - +0.06
-     - +0.05
-     - +0.06
-   * - model, total
-     - +1.74
-     - +1.74
-     - +2.03
-   * - transistors, extracted core
+   * - model, total (noiseless)
+     - +1.97
      - +1.99
+     - +2.34
+   * - transistors, noiseless transient, extracted core
+     - +2.00
      - +2.03
      - +2.36
    * - agreement (row model_agreement, limit ±2)
-     - -0.25
-     - -0.29
-     - -0.33
+     - -0.023
+     - -0.039
+     - -0.016
 
-The terms come from ``make test`` on commit aec6d96, with the revised comparator. Its gain at the trip is 58.8,
-59.3 and 53.2 dB. The model reads 0.25 to 0.33 mV below the transistors at every corner. The model has no
-large-signal term for the comparator, so it does not describe the envelope cases. That model has since been
-replaced by one built on crest transients of the analog blocks, whose agreement (-0.02 to -0.04 mV) and
-records against 42 transistor runs are given in the design notes ("Model against the transistors") and are not
-yet in this table.
+The terms come from the model testbench of the release run of commit 4b5e52c. The comparator's gain at the
+trip is 58.8, 59.3 and 53.2 dB, the hold
+capacitance measured at the node 10.97, 11.97 and
+9.98 pF, and the charge device turns off 0.86,
+0.81 and 0.93 us after vin's crest. The noise estimate, printed apart,
+is 23.6, 21.8 and 25.9 uV rms at the comparator's
+input over the loop's bandwidth at the crest current.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-records`` on commit a85f12c, before the comparator's revision, ran the model testbench at the three corners and evaluated the model
-over 1, 2, 5, 10, 20, 50 and 100 kHz and 50 to 300 mV in 50 mV steps (three periods from reset each), its
-droop from 0 to 70 C, and the 3 sigma error.
+``make model-records`` on commit b69a9d9 ran the model testbench at the three corners, set the model beside
+whole-circuit runs (noiseless transients, core extracted) at 1, 10, 30 and 100 kHz at 50, 150 and 300 mV and
+two envelope cases at each corner, evaluated the model over 1, 2, 5, 10, 20, 50 and 100 kHz and 50 to 300 mV
+in 50 mV steps (three periods from reset each), its droop from 0 to 70 C, and the 3 sigma error with the
+spread of ``make montecarlo`` on commit f735df7 (the same circuit). In that mismatch run of peak10k at tt all
+50 samples ran; the worst error per sample has a mean of +2.19 mV and a sigma of 1.25 mV, and the worst of all
+is +6.65 mV (sample 28).
+
+Model and transistors agree within 2 mV at all 42 points. The largest difference is -0.73 mV (ff_hot, 150 mV,
+100 kHz: model +2.56 mV, transistors +3.29 mV), and the next -0.67 mV (ss_cold, 50 mV, 100 kHz). The largest
+error is at 1 kHz and 50 mV at ff_hot: +12.66 mV from the model and +12.92 mV from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -363,44 +385,35 @@ droop from 0 to 70 C, and the 3 sigma error.
      - tt
      - ss_cold
      - ff_hot
-   * - Model error over 1 to 100 kHz and 50 to 300 mV (mV)
-     - -2.67 to -0.90
-     - -3.19 to -1.25
-     - -2.94 to +9.11
-   * - Model droop over 1 ms at 70 C, hold at 0.65 V and 0.9 V (mV)
-     - +0.01, -0.59
-     - -0.11, -0.30
-     - +4.21, -0.87
-   * - Largest model error plus 3 sigma of the mismatch error (mV)
-     - 6.29
-     - 6.81
-     - 12.76
+   * - Model error over 1 to 100 kHz and 50 to 300 mV, noiseless (mV)
+     - +0.61 to +2.86
+     - +0.49 to +4.92
+     - +1.84 to +12.66
+   * - Model droop over 1 ms, worst from 0 to 70 C (mV)
+     - -0.58
+     - -0.27
+     - +4.10
+   * - Largest model error plus 3 sigma of the mismatch error, worst amplitude (mV)
+     - 6.97 (300 mV)
+     - 9.03 (300 mV)
+     - 16.78 (50 mV)
 
-The largest model error is at 1 kHz and 50 mV at ff_hot, where the hold's net current of some 32 pA into the
-node acts over 2.5 ms (the peak1k testbench gives +8.0 mV there). At 100 kHz and 300 mV the model gives -2.23 mV
-at tt against -3.12 mV for the first crest of the function testbench (10 periods), so the model's dynamic term
-is about 0.9 mV short at the highest input slope.
-
-The mismatch sigma of the error at each amplitude, 1.21 to 1.22 mV, comes from the 49 samples that ran of
-``make montecarlo`` at tt on commit 3d321ab, which had the earlier hand-written control netlist; sample 28
-stopped with a time step too small and gave no figure. The same sigma is applied at every corner, because the
-mismatch run covers tt only. Every bound is within the ±15 mV of the peak error.
-
-The model's droop is the hold's net DC current at each temperature over 1 ms. The droop testbench on that
-commit read 2.04 mV at tt and 1.72 mV at ss_cold, more than the model's DC current gave, because those runs found
-their operating point by source stepping, which leaves false leakage in the transient. With direct operating
-points the testbench reads 0.47 and 0.25 mV on commit aec6d96. At ff_hot the testbench's 4.08 mV and the model's
-4.21 mV on commit a85f12c for the 50 mV hold agree in sign and size. These records were not made again for the
-revised comparator.
+The mismatch sigma, 1.370 to 1.373 mV at each amplitude, comes from the 50 samples of ``make montecarlo`` at
+tt and is applied at every corner, because the mismatch run covers tt only. At ff_hot the bound exceeds ±15 mV
+for 50 mV (16.78 mV, at 1 kHz); at 100 mV it is 14.01 mV. The current into the hold at 70 C, some 31 pA from
+the buffer's input gate near 0.65 V, acts over the 2.5 ms from the first crest to the read at 1 kHz and sets a
+nominal error of +12.9 mV there, to which the mismatch spread at 10 kHz is added. The 1 kHz figure is a
+stretch row of the specification, judged on nominal devices (peak_error_1k, +12.92 mV at ff_hot), and no row
+or run judges mismatch at 1 kHz, so this bound is an estimate only, recorded here as a finding. Every other
+bound is within ±15 mV.
 
 Typical curves
 --------------
 
-The curves are drawn by ``doc/plots.py`` (``make datasheet-plots``) from the values of the
-``make test`` run on commit a85f12c and the ``make model-records`` run on the same commit, before the
-comparator's revision, and were not drawn again for it. The test-read curve
-reruns that run's testpin deck at tt with its waveforms written out. The layout picture is drawn by
-``layout/plot.py`` (``make plot``).
+The curves are drawn by ``doc/plots.py`` (``make datasheet-plots``) from the values of the release run of
+commit 4b5e52c and the ``make model-records`` run of the same commit. The test-read curve reruns that run's
+testpin deck at tt with its waveforms written out. The layout picture is drawn by ``layout/plot.py`` (``make
+plot``).
 
 .. figure:: error_amplitude.png
 
@@ -408,8 +421,8 @@ reruns that run's testpin deck at tt with its waveforms written out. The layout 
 
 .. figure:: droop.png
 
-   Droop over 1 ms against temperature from the model at each corner, for holds at 0.65 and 0.9 V, with the
-   droop testbench at 70 C as dots.
+   Droop over 1 ms against temperature from the model at each corner, for holds at 0.65 and 0.9 V, signed
+   (negative when the hold falls), with the droop testbench at 70 C as marked points for each hold.
 
 .. figure:: model_error_map.png
 
@@ -417,26 +430,55 @@ reruns that run's testpin deck at tt with its waveforms written out. The layout 
 
 .. figure:: test_read_preset.png
 
-   Test read entered with tp discharged and with tp at 0.9 V, then a preset to 0.9 V and one to 0.6 V, at tt.
+   Test read entered with tp discharged and with tp at 0.9 V, then a preset to 0.9 V and one to 0.6 V, at tt;
+   the lower panel is the hold minus its target, in mV.
 
 .. figure:: core_layout.png
 
    The drawn core: comparator, charge-current source, charge device with its replica, cascode and mirror,
-   lockout and S1, 6752 um2 (``make plot`` on commit aec6d96).
+   lockout and S1, 6752 um2 (``make plot`` on commit 4b5e52c, the same picture as on commit aec6d96).
+
+Drawn core
+----------
+
+``signoff run signoff/core.toml`` checks DRC, LVS and the charge_loop row on the core alone (SIGNOFF PASS core
+in the release run of commit 4b5e52c), 6752 um2. The drawing shields hold, the charge gate, leak and the
+comparator's first stage between quiet tracks, and the layout script stops when any other net comes within 0.8
+um of them. Lead, the comparator's mirror node, is not shielded, because the pair's interleaved drains bring
+its drops across those of the first stage; its largest coupling is 2.6 fF.
 
 Control logic
 -------------
 
-The control logic is ``rtl/control.sv``. Each switch request waits for the state detectors of the switches that
-it must not overlap, and a switch counts as open only when both of its gates are off. The drivers and the state
-detectors are modules that are kept whole through synthesis, because synthesis otherwise removes every
-interlock as redundant in the steady state. ``flow/run.py`` takes the RTL through the kit's stock OpenROAD flow
-to a routed 60 um by 60 um core, and ``scripts/control_netlist.py`` writes ``spice/control.spice`` from the
+The control logic is ``rtl/control.sv``, 61 standard cells on a 32.6 um by 31.2 um die. Each mode is decoded
+by one gate that reads every pin it depends on. Each of the five pairs that must never conduct together (S1
+with S3, S2 with S3, S3 with S4, S2 with S4, S4 with S5) has an arbiter of two cross-coupled grant gates. A
+switch claims its grants from the moment it is wanted until its driver has opened it again, a grant counts
+only while the partner holds none, and a switch starts to close only when every one of its grants is clear.
+The driver takes sb low before s rises and s low before sb rises, so a switch whose sb is high is open. The
+modules are kept whole through synthesis, each as one cell, and the ports are not buffered, so the claims
+read the nets that drive the switches. ``flow/run.py`` takes the RTL through the kit's stock OpenROAD flow
+with a grid of its own (Metal1 rails and one Metal4 strap of each supply, in ``flow/pdn.tcl``) in place of the
+platform's TopMetal rings and straps, and ``flow/control_netlist.py`` writes ``spice/control.spice`` from the
 routed netlist with the two hv pull-downs on each of test and preset. Every whole-circuit row simulates that
-netlist, and the flow testbench fails if the committed netlist differs from the one the flow gives.
+netlist, and the flow testbench fails if the committed netlist differs from the one that the flow gives.
 
-The logic has no clock. A 20 ns virtual clock times the decode from rst, test and preset to the switch lines
-with a 5% derate, and the interlock loops are opened at the state detectors' inputs, so the waits are untimed.
+The logic bench (``tests/logic/``) simulates the RTL, its synthesis and the routed netlist, the last two in
+8 copies each with seeded cell delays of 10 to 100 ps. It changes every one, two and three pins between every
+pair of the 8 input states, in every order, with skews from 0 to 12 ns between the pins, against a longest
+routed path of 4.6 ns at the slow corner. It counts an unknown output as a closed switch, and it drives rst
+unknown from every state, after which the outputs need only become known, with no overlap, once rst is
+driven. A glitch is an output change beyond one for each change of its expected level along the modes that the
+pins pass through. The logic's claims about the switches go as far as these runs: no pair listed above
+conducted together, in either half of a transmission gate, and no output glitched.
+
+The logic has no clock. A 20 ns virtual clock times the pins to the switch lines with a 5% derate. The routed
+netlist is timed as it is: 40 arcs that close the arbiters' loops (grant to grant, held to grant, ready, start
+and sb back to the claim) are cut by ``set_disable_timing`` in ``flow/control.sdc``, and the flow fails if
+OpenSTA would break a loop itself. The longest path runs from preset or test through S3's claim and its grant
+against S1, S1's start and driver, then S4's claim, grant against S5, start and driver to s4b: 4.60 ns at the
+slow corner and 1.91 ns at the fast one. The shortest, which sets the hold slack, runs from rst through S2's
+ready, start and driver to s2.
 
 .. list-table::
    :header-rows: 1
@@ -444,11 +486,17 @@ with a 5% derate, and the interlock loops are opened at the state detectors' inp
    * - Figure
      - Limit
      - Result
-   * - Mismatches against the mode table and overlaps, RTL, its synthesis and the routed netlist with 8 seeds
-       of cell delays each, every transition between the 8 input states
+   * - Mismatches against the mode table, RTL, synthesis and routed netlist (logic_bench)
      - 0
      - 0
-   * - Unknown outputs with rst high and test and preset unknown, and with test and preset undriven
+   * - Onsets of a forbidden pair conducting together (own row logic_overlaps)
+     - 0
+     - 0
+   * - Glitches along the modes that the pins pass through (own row logic_glitches)
+     - 0
+     - 0
+   * - Unknown outputs once rst is driven, and with test and preset unknown or undriven under reset
+       (logic_reset)
      - 0
      - 0
    * - Routing DRC and antenna violations
@@ -456,7 +504,72 @@ with a 5% derate, and the interlock loops are opened at the state detectors' inp
      - 0
    * - Worst slack at the slow corner (1.08 V, 125 C), 5% derate (ns)
      - 0 or more
-     - 0.543 (hold; setup 18.0)
+     - 0.552 (hold; setup 15.40)
    * - Worst slack at the fast corner (1.32 V, -40 C), 5% derate (ns)
      - 0 or more
-     - 0.211 (hold; setup 19.0)
+     - 0.200 (hold; setup 18.09)
+
+Verification
+------------
+
+``make test`` runs pytest on the project's measurements (settling, INL, operating-point check, Monte Carlo
+summary, model, logic bench, flow and layout scripts), draws the core, and runs ``signoff run`` on
+``signoff/core.toml`` (DRC, LVS and the charge loop of the drawn core alone) and on ``signoff/itapek.toml``
+(every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with the core
+extracted). CI runs ``bash .ci/run``, which installs what it uses and runs ``make`` and ``make test`` on a
+clean clone. Every whole-circuit testbench starts in reset with nodesets on the switch lines and the analog
+nets, so that its operating point converges directly; a run whose log shows source stepping fails
+(``scripts/opcheck.py``), because source stepping leaves false leakage in the transient. Each edge of rst,
+test and preset in those testbenches carries a breakpoint every 0.25 ns for 30 ns (``benches/pace.inc``),
+without which a step across the logic's switching could stop the run (design notes, "Time step at the pin
+edges"). The README names the last clean-clone CI run and its time.
+
+Planted faults are patches that a test applies to a copy of the project, and each must fail the row it names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch in ``tests/faults/``
+     - Slip
+     - Caught by
+   * - ``s1_well_on_guard.patch``
+     - S1's n-well joined to g instead of the hold
+     - test_read_entry
+   * - ``buffer_mirror_finger.patch``
+     - a finger dropped from one output mirror of the buffer
+     - buffer_offset
+   * - ``preset_over_reset.patch``
+     - preset wins over reset in the RTL
+     - logic_bench
+   * - ``s3_skips_s1.patch``
+     - S3's clear against S1 dropped from S3's start, a hazard that shows only with skewed pins
+     - logic_overlaps
+   * - ``lockout_undriven.patch``
+     - the lockout's gate left undriven
+     - reset_level
+   * - ``replica_gate_open.patch``
+     - the replica's gate left open in the drawing
+     - LVS of ``signoff/core.toml``
+
+Records outside CI are made by these targets and are quoted above with the commit that made them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make montecarlo``
+     - peak10k at tt with 50 mismatch samples, then the spread of the worst error per sample
+   * - ``make model-records``
+     - the model against whole-circuit runs at 1, 10, 30 and 100 kHz at 50, 150 and 300 mV and two envelope
+       cases, its error map over 1 to 100 kHz and 50 to 300 mV, its droop from 0 to 70 C and the 3 sigma error
+       with the spread of ``make montecarlo``, at the three corners
+   * - ``make crossings``
+     - each block's shortest testbench at the five crossings of ``signoff/crossings/``, core extracted
+       (``doc/crossings.rst``)
+   * - ``make control-netlist``
+     - the flow run again, then ``spice/control.spice`` written from its routed netlist
+   * - ``make plot``
+     - ``doc/core_layout.png`` from the core's GDS
+   * - ``make datasheet-plots``
+     - the curves of this datasheet from the last ``make test`` and ``make model-records`` (needs matplotlib)

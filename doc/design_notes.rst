@@ -401,27 +401,34 @@ gave no figure and exits with an error when any is missing.
 Model against the transistors
 -----------------------------
 
-The first model read 0.58 to 0.73 mV below the whole circuit at 200 mV and 10 kHz (commit a85f12c), and 0.25 to
-0.33 mV below it after the comparator's revision (commit aec6d96). The whole difference arose at the first
-crest. The transistors' hold ended 1.07 mV under the crest at tt where the model's ended 1.78 mV under, because
-the comparator takes about 1 us after vin's crest to turn the charge device off, and a small-signal lag from
-the broken loop's phase margin does not describe a slew of the comparator's output. The model also added its
-noise estimate to a noiseless transient, took 10.0 pF for a node of 10.97 pF at tt, made good an outward
-leakage at every crest although the hold stood above the trip after the first one, integrated noise to a fixed
-bandwidth, and started its injection deck with the charge device off.
+The first model read 0.58 to 0.73 mV below the whole circuit at 200 mV and 10 kHz (commit a85f12c), and 0.25
+to 0.33 mV below it after the comparator's revision (commit aec6d96). The whole difference arose at the first
+crest. The transistors' hold ended 1.07 mV under the crest at tt where the model's ended 1.78 mV under,
+because the comparator takes about 1 us after vin's crest to turn the charge device off, and a small-signal
+lag from the broken loop's phase margin does not describe a slew of the comparator's output. The model also
+added its noise estimate to a noiseless transient, took 10.0 pF for a node of 10.97 pF at tt, made good an
+outward leakage at every crest although the hold stood above the trip after the first one, integrated noise to
+a fixed bandwidth, and started its injection deck with the charge device off.
 
 The loop's term is now read from crest transients on the real hold node: one from reset, and seven with the
 hold 20 mV below to 10 mV above the crest. At 200 mV and 10 kHz the charge device turns off 0.86, 0.81 and
 0.93 us after vin's crest (tt, ss_cold, ff_hot), with about 4.5 nA flowing at the crest. At 1 kHz the crest
-current is only 0.1 to 0.55 nA, under the 1 nA at which the delay is read, so no delay is found there. At
-100 kHz a hold 5 mV under the crest ends 4.25 mV under it (tt, 200 mV), and one 2 mV under is not charged at
-all, which is the shortfall that the envelope testbench shows. The other items were mended at their cause, and
-the noise bias stays a printed estimate. @@MODELRUNS@@
+current is only 0.1 to 0.55 nA, under the 1 nA at which the delay is read, so no delay is found there. At 100
+kHz a hold 5 mV under the crest ends 4.25 mV under it (tt, 200 mV), and one 2 mV under is not charged at all,
+which is the shortfall that the envelope testbench shows. The other items were mended at their cause, and the
+noise bias stays a printed estimate. In the release run of commit 4b5e52c the model agrees with the whole
+circuit to -0.023, -0.039 and -0.016 mV at tt, ss_cold and ff_hot
+(model_agreement). ``make model-records`` on commit b69a9d9 set the model beside whole-circuit runs at 1, 10,
+30 and 100 kHz at 50, 150 and 300 mV and two envelope cases at each corner: they agree within 2 mV at all 42
+points, at worst -0.73 mV (ff_hot, 150 mV, 100 kHz). The largest error, +12.66 mV from the model and +12.92 mV
+from the transistors, is at 1 kHz and 50 mV at ff_hot; with the mismatch sigma of ``make montecarlo`` added
+three times, it gives the only bound beyond ±15 mV, 16.78 mV, on the stretch figure at 1 kHz (datasheet,
+"Records from the model").
 
 The crest transients run the analog blocks without the control logic, with the switch lines driven as in
 normal mode, so ``model/decks/hold_node.inc`` restates the rest of the top level around the hold (hold
-capacitor, S1's well diodes, wire loads), as the droop testbench restates all of it. ``tests/test_hold_node.py``
-fails when that copy and ``spice/itapek.spice`` differ.
+capacitor, S1's well diodes, wire loads), as the droop testbench restates all of it.
+``tests/test_hold_node.py`` fails when that copy and ``spice/itapek.spice`` differ.
 
 Circuit fault for the model
 ---------------------------

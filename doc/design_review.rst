@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn by reviewers who had no part in it and saw only the
-specification and the plan. Each finding below came with a failing case calculated from the plan's figures, and the plan was
-changed before design began. Findings R10 to R22 came from a review of the first cut, which was simulated, and
-from a review of the revised plan; cases C1 to C3 of a second review of the plan appear among them. Findings
-R23 to R34 came from a review of the built detector, simulated, and R35 to R39 from a review of the plan as
-revised after it. The last column names the testbench and the figure it prints. Where no
-run covers a finding yet, the row says so, and the item stands in ``signoff/pending``.
+specification and the plan. Each finding below came with a failing case calculated from the plan's figures,
+and the plan was changed before design began. Findings R10 to R22 came from a review of the first cut, which
+was simulated, and from a review of the revised plan; cases C1 to C3 of a second review of the plan appear
+among them. Findings R23 to R34 came from a review of the built detector, simulated, and R35 to R39 from a
+review of the plan as revised after it. The last column names the testbench and the figure it prints, from the
+release run of commit 4b5e52c unless the row names an earlier run or compares with one. Where no run covers a
+finding yet, the row says so; a finding that stands for a row, cell or fault of the specification would also
+stand in ``signoff/pending``, which is empty.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +208,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - ``envelope`` at 100 kHz and 10 kHz (ramps over 20 periods to 300 and 50 mV, steps of 20 and 3 mV
        without reset), own row envelope within ±8.6 mV: -3.02 to +3.26 mV at 100 kHz and +1.59 to +7.83 mV
        at 10 kHz over the corners, core extracted. The 3 mV design target is missed at 10 kHz at ss_cold
-       (+4.78 mV) and ff_hot (+7.83 mV) and by 0.26 mV at 100 kHz at ff_hot; the attempts are in the design
+       (+4.77 mV) and ff_hot (+7.83 mV) and by 0.26 mV at 100 kHz at ff_hot; the attempts are in the design
        notes. The model's crest transients describe the envelope cases that ``make model-records`` checks (R31).
    * - R24
      - Below 0.1 uA of charge current the charge loop had 9.4 to 42.7 degrees at 1 and 10 nA.
@@ -230,9 +232,10 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - high
      - hold, gate, leak and the comparator's first stage are shielded by quiet tracks, and the drawing
        script fails when any other net comes within 0.8 um of them.
-     - ``function`` crest release extracted against schematic: +2.95 against +1.47, +4.57 against +4.05 and
-       +2.33 against +3.01 mV at tt, ss_cold and ff_hot. ``droop`` prints ``leak_min_v`` through each reset
-       release: 0.026 V at worst (tt). signoff/core.toml passes DRC and LVS.
+     - ``function`` crest release extracted against schematic in the clean-clone run of commit aec6d96: +2.95
+       against +1.47, +4.57 against +4.05 and +2.33 against +3.01 mV at tt, ss_cold and ff_hot. ``droop``
+       prints ``leak_min_v`` through each reset release: 0.023 V at worst (tt). signoff/core.toml passes DRC
+       and LVS.
    * - R27
      - No row bounded the reset level, so the undriven lockout (hold at 0.741 V in reset) was not caught.
      - medium
@@ -245,15 +248,15 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - Each forbidden pair has an arbiter: a switch claims its grants from its request until it has opened
        again, and starts only when every grant is clear. Each mode is decoded by one gate.
      - ``logic`` changes one, two and three pins with skews of 0 to 12 ns in every order, counts an unknown
-       output as closed and drives rst unknown: LOGIC_COUNTS for the RTL, its synthesis and the routed
-       netlist (rows logic_bench, logic_reset, own rows logic_overlaps and logic_glitches). The planted
-       fault s3_skips_s1 shows only under skew and fails logic_overlaps.
+       output as closed and drives rst unknown: 0 failures, overlaps, glitches and unknown outputs for
+       the RTL, its synthesis and the routed netlist (rows logic_bench, logic_reset, own rows logic_overlaps
+       and logic_glitches). The planted fault s3_skips_s1 shows only under skew and fails logic_overlaps.
    * - R29
      - Settling against a second detector hides a fault or a tail that both share.
      - medium
      - Settling against out's own level at the end of the record, with no figure unless out ends within
        15 mV of the input's peak; the second detector is a printed cross-check.
-     - ``step100k`` (row settling, 7.59 to 7.89 us), ``tests/test_settling.py`` with a shared creep and a
+     - ``step100k`` (row settling, 7.62 to 7.93 us), ``tests/test_settling.py`` with a shared creep and a
        dead detector.
    * - R30
      - The flow times the state detectors with twelve pins cut.
@@ -268,14 +271,17 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - Crest transients on the real hold node give the loop's large-signal response, the noiseless model
        is compared with the noiseless transient, and droop, hold capacitance, noise band and injection
        are each read from a simulation at the corner.
-     - ``model`` (row model_agreement: -0.023, -0.038 and -0.016 mV in the CI run of commit a042881).
-       ``make model-records`` on commit 91a8862 set the model beside 42 whole-circuit runs (1 to 100 kHz,
-       50 to 300 mV, two envelope cases, three corners): within 2 mV at every point, worst -0.73 mV.
+     - ``model`` (row model_agreement: -0.023, -0.039 and -0.016 mV in the release
+       run of commit 4b5e52c). ``make model-records`` on commit b69a9d9 set the model beside 42
+       whole-circuit runs (1 to 100 kHz, 50 to 300 mV, two envelope cases, three corners): within 2 mV at
+       every point, worst -0.73 mV.
    * - R32
      - The part covers about 39,000 um2.
      - medium
      - Later revision of the buffer and the macro.
-     - Not covered yet. The drawn core is 6752 um2 (signoff/core.toml).
+     - Not covered yet: left to a later revision, as the fix says; no row of the specification bounds the
+       area. The control's die is now 32.6 um by 31.2 um (1,018 um2, against 9,025), and the drawn core is
+       6752 um2 (signoff/core.toml).
    * - R33
      - The sense device has 0.02 to 0.03 V across it while holding, the buffer's pair and cascode have little
        headroom, and two bias legs drive nothing.
@@ -302,7 +308,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
      - high
      - The chosen revision is calculated against the factor and its limits before the drawing.
      - Design notes ("Comparator response to a small overdrive"). ``supply`` prints ``idd_running_ua`` with
-       a 300 mV, 100 kHz input: 5.58 uA at tt against 6.72 uA idle.
+       a 300 mV, 100 kHz input: 5.58 uA at tt against 6.73 uA idle.
    * - R37
      - 45 degrees from 1 nA conflicts with a faster comparator.
      - high
@@ -324,6 +330,7 @@ run covers a finding yet, the row says so, and the item stands in ``signoff/pend
 
 Of the smaller findings of the review of the built detector, ``scripts/settling.py`` and ``scripts/inl.py``
 reject NaN and infinite samples, with tests; the noise-bias test checks a known answer worked out in its
-comments; the control-netlist test fails when the kit is missing; ``model/decks/hold_current.sp`` joins g to out
-through S3 from the switches' netlist; the droop plot keeps the sign and marks which hold each point is; the
-test-read plot has a panel of the hold minus its target in mV; and the planted faults are counted as six.
+comments; the control-netlist test fails when the kit is missing; ``model/decks/hold_current.sp`` joins g to
+out through S3 from the switches' netlist; the droop plot keeps the sign and marks which hold each point is;
+the test-read plot has a panel of the hold minus its target in mV; the layout plot has a scale bar and block
+names; and the planted faults are counted as six.
