@@ -428,7 +428,7 @@ three times, it gives the only bound beyond ±15 mV, 16.78 mV, on the stretch fi
 The crest transients run the analog blocks without the control logic, with the switch lines driven as in
 normal mode, so ``model/decks/hold_node.inc`` restates the rest of the top level around the hold (hold
 capacitor, S1's well diodes, wire loads), as the droop testbench restates all of it.
-``tests/test_hold_node.py`` fails when that copy and ``spice/itapek.spice`` differ.
+``tests/test_top_copies.py`` fails when that copy and ``spice/itapek.spice`` differ.
 
 Circuit fault for the model
 ---------------------------
@@ -541,7 +541,8 @@ short, ran all 200 shifted releases and all 50 unshifted ones; breakpoints every
 all 200. Every whole-circuit testbench and the model's transistor deck now place a pace instance at each edge
 of rst, test and preset. It shortens the steps only inside those windows, so the figures outside them are
 those of the same circuit with finer steps at the edges. With the pacing, ``make montecarlo`` on commit
-f735df7 ran all 50 samples over the full run, where commit 91a8862 lost 6.
+f735df7 ran all 50 samples over the full run, where commit 91a8862 lost 6. ``tests/test_pace.py`` fails when
+an edge of a pin source in a testbench has no pace instance at its start, or a pace instance no edge.
 
 Operating point with the generated control netlist
 --------------------------------------------------

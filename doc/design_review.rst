@@ -333,4 +333,5 @@ reject NaN and infinite samples, with tests; the noise-bias test checks a known 
 comments; the control-netlist test fails when the kit is missing; ``model/decks/hold_current.sp`` joins g to
 out through S3 from the switches' netlist; the droop plot keeps the sign and marks which hold each point is;
 the test-read plot has a panel of the hold minus its target in mV; the layout plot has a scale bar and block
-names; and the planted faults are counted as six.
+names; the planted faults are counted as six; and the README, the datasheet, this review and the crossings
+record name the run that made each figure.

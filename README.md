@@ -18,28 +18,30 @@ doc/datasheet.rst is the reference manual; doc/design_notes.rst and doc/design_r
 
 ## Results
 
-From the release run of commit 4b5e52c (`signoff run signoff/itapek.toml --release`), with the core
-extracted from its drawing and the other blocks from their netlists (buffer rows: the buffer alone).
+From the release run of commit 4b5e52c (`signoff run signoff/itapek.toml --release`). In the netlist column,
+extracted means the core extracted from its drawing with bias, buffer, switches and control from their
+netlists (signoff prints such rows as "met on the schematic", since those four blocks are not drawn);
+schematic means a row on the buffer's netlist alone; model means the model against that extracted circuit.
 peak_error has 5 mismatch samples and buffer_offset 30 (mean and 3 sigma) at each corner; droop runs at 70 C.
 
-| row (bench) | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| function, worst of three cases (function, mV) | +2.89 | +4.62 | +3.92 | within ±15 |
-| peak_error, 50 to 300 mV at 10 kHz (peak10k, mV) | +3.12 | +6.06 | +3.79 | within ±15 |
-| envelope, rising and stepped amplitudes (envelope, mV) | -3.02 | +4.77 | +7.83 | within ±8.6 |
-| inl (peak10k, mV) | 0.03 | 1.19 | 0.09 | 3 or less |
-| droop over 1 ms (droop, mV) | 0.47 | 0.25 | 4.08 | 5 or less |
-| settling (step100k, us) | 7.79 | 7.93 | 7.62 | 200 or less |
-| phase_margin, buffer (loop, deg) | 68.7 | 70.8 | 66.2 | 55 or more |
-| charge_loop (chargeloop, deg) | 70.1 | 76.6 | 60.8 | 45 or more |
-| charge_low_current, overshoot (chargestep, mV) | 0.42 | 0.34 | 0.47 | 0.5 or less |
-| test_pin (testpin, mV) | -0.49 | -0.49 | -0.56 | within ±2 |
-| test_read_entry (testpin, mV) | -0.04 | -0.02 | +0.06 | within ±0.5 |
-| reset_level (function, mV) | +0.003 | +0.066 | +0.001 | within ±2 |
-| buffer_offset (bufferoffset, mV) | -1.15 to +0.90 | -1.18 to +0.95 | -1.18 to +0.93 | within ±1.8 |
-| supply_current, idle (supply, uA) | 6.73 | | | 8 or less |
-| peak_error_1k, stretch (peak1k, mV) | +1.68 | +4.88 | +12.92 | within ±15 |
-| model_agreement (model, mV) | -0.023 | -0.039 | -0.016 | within ±2 |
+| row (bench) | tt | ss_cold | ff_hot | limit | netlist |
+|---|---|---|---|---|---|
+| function, worst of three cases (function, mV) | +2.89 | +4.62 | +3.92 | within ±15 | extracted |
+| peak_error, 50 to 300 mV at 10 kHz (peak10k, mV) | +3.12 | +6.06 | +3.79 | within ±15 | extracted |
+| envelope, rising and stepped amplitudes (envelope, mV) | -3.02 | +4.77 | +7.83 | within ±8.6 | extracted |
+| inl (peak10k, mV) | 0.03 | 1.19 | 0.09 | 3 or less | extracted |
+| droop over 1 ms (droop, mV) | 0.47 | 0.25 | 4.08 | 5 or less | extracted |
+| settling (step100k, us) | 7.79 | 7.93 | 7.62 | 200 or less | extracted |
+| phase_margin, buffer (loop, deg) | 68.7 | 70.8 | 66.2 | 55 or more | schematic |
+| charge_loop (chargeloop, deg) | 70.1 | 76.6 | 60.8 | 45 or more | extracted |
+| charge_low_current, overshoot (chargestep, mV) | 0.42 | 0.34 | 0.47 | 0.5 or less | extracted |
+| test_pin (testpin, mV) | -0.49 | -0.49 | -0.56 | within ±2 | extracted |
+| test_read_entry (testpin, mV) | -0.04 | -0.02 | +0.06 | within ±0.5 | extracted |
+| reset_level (function, mV) | +0.003 | +0.066 | +0.001 | within ±2 | extracted |
+| buffer_offset (bufferoffset, mV) | -1.15 to +0.90 | -1.18 to +0.95 | -1.18 to +0.93 | within ±1.8 | schematic |
+| supply_current, idle (supply, uA) | 6.73 | | | 8 or less | extracted |
+| peak_error_1k, stretch (peak1k, mV) | +1.68 | +4.88 | +12.92 | within ±15 | extracted |
+| model_agreement (model, mV) | -0.023 | -0.039 | -0.016 | within ±2 | model against extracted |
 
 Control logic, one run without corners: logic_bench 0, logic_reset 0, logic_overlaps 0 and logic_glitches 0
 (one, two and three pins changed with skews of 0 to 12 ns), flow_violations 0, slack 0.552 ns slow and 0.200
