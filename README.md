@@ -54,8 +54,8 @@ Release: `signoff run signoff/itapek.toml --release` on commit 4b5e52c ended in 
 signoff/pending is empty. Findings that no row judges: a reset released at a crest holds +13.95 mV (±15 mV) at
 the crossing ss_cold_high (doc/crossings.rst), and the model's 3 sigma estimate at 1 kHz, 50 mV and ff_hot is
 16.78 mV on the stretch figure (datasheet, "Records from the model"). `bash .ci/run` passed in a clean clone
-of commit d103f9c with ../shared beside it and an empty HOME, in 1482 s on 8 cores: `make`, then `make test`
-in 1345 s (166 pytest tests, `signoff run` on both configurations, SIGNOFF PASS core and SIGNOFF PASS itapek,
+of commit 0707201 with ../shared beside it and an empty HOME, in 1448 s on 8 cores: `make`, then `make test`
+in 1317 s (181 pytest tests, `signoff run` on both configurations, SIGNOFF PASS core and SIGNOFF PASS itapek,
 signoff/pending empty).
 
 ## Use
