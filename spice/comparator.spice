@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp inn nbias out mirror
+.subckt comparator vdd vss inp inn nbias out mirror lockout
 
 * tail, 1 uA from nbias
 xtail tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
@@ -20,6 +20,13 @@ xloadn first mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 * go. W/L 4 keeps that vgs small, which lifts the sense device's drain to about 0.1 V above the
 * tail at ss_cold
 xclamp vdd out first vss sg13_lv_nmos w=4u l=1u ng=1
+
+* first stage held at its hold level while lockout is high
+* vin can stand above the hold through a reset. Left free, first would then rest at vdd, and the
+* charge gate would fall to full drive as soon as the lockout lets go. The sink takes twice the
+* tail, so first sits where the clamp makes up the difference, as in hold
+xhold first lockout holdsink vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xholdsink holdsink nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
 
 * second stage
 * a large pull-up's gate would be most of the charge that first must move before the output

@@ -2,10 +2,12 @@
 
 .subckt core vdd vss vin sense hold g nbias pbias s1 s1b
 
-xcomparator vdd vss vin sense nbias gate lead comparator
+xcomparator vdd vss vin sense nbias gate lead s1 comparator
 
-* charge current source, 3.3 to 3.4 uA at full drive over the corners
-xsource source pbias vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+* charge current source, 4 uA saturated, 2.6 to 2.7 uA at full drive over the corners
+* Eight times the bias leg, so that a burst at turn-on stays near the loop's own full current. A wider
+* source passes more, and its channel charge adds to the burst as the source node falls
+xsource source pbias vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 
 * charge device and its replica share one well at the source node
 xcharge hold gate source source sg13_hv_pmos w=4u l=1u ng=1
