@@ -4,7 +4,7 @@
 
 xcomparator vdd vss vin sense nbias gate lead s1 comparator
 
-* charge current source, 4 uA saturated, 2.6 to 2.7 uA at full drive over the corners
+* charge current source, 4.3 uA saturated, 2.6 to 2.7 uA at full drive over the corners
 * Eight times the bias leg, so that a burst at turn-on stays near the loop's own full current. A wider
 * source passes more, and its channel charge adds to the burst as the source node falls
 xsource source pbias vdd vdd sg13_lv_pmos w=16u l=4u ng=4

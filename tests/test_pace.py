@@ -21,11 +21,11 @@ def statements(text):
 
 
 def edges(text):
-    """Start times of the pin sources' edges, as written."""
+    """Start times of the pin sources' edges, as written, also of sources in series on one pin."""
     found = set()
     for line in statements(text):
         words = line.split()
-        if words[0].lower() not in PINS or "pwl(" not in line.lower():
+        if not words[0].lower().startswith(PINS) or "pwl(" not in line.lower():
             continue
         points = re.search(r"pwl\((.*)\)", line, re.IGNORECASE).group(1).split()
         if len(points) % 2:
@@ -71,6 +71,12 @@ def test_a_missing_pace_is_found_in_both_orders():
 def test_a_continued_source_is_read():
     text = "vrst rstsrc 0 pwl(0 {vdd} {begin0} {vdd} {begin0+5n} 0\n+ {end0} 0 {end0+5n} {vdd})\n"
     assert edges(text) == {"{begin0}", "{end0}"}
+
+
+def test_sources_in_series_are_read():
+    text = ("vrst0 rstsrc rstmid pwl(0 {vdd*(1-part)} 25u {vdd*(1-part)} 25.005u 0)\n"
+            "vrst1 rstmid 0 pwl(0 {vdd*part} 20u {vdd*part} 20.005u 0)\nxpace1 pace t=25u\n")
+    assert unpaced(text) == ({"20u"}, set())
 
 
 def test_a_garbled_source_fails():
