@@ -6,8 +6,10 @@ The three locked corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passive
 was run once at each of them, outside CI, with the core extracted from its drawing as in the signoff runs. The
 corners are defined in ``signoff/crossings/itapek_crossings.toml``, which holds no rows, and ``make
 crossings`` runs the benches below through ``signoff sim``, eight runs at a time. The figures here come from
-``make crossings`` on commit b69a9d9 (the revised comparator, the control netlist with its arbiters, and a
-breakpoint every 0.25 ns for 30 ns at each pin edge).
+``make crossings`` on commit 0fc6c5c (the comparator held at its hold level through a reset and the 16 um
+charge-current source), with the crossings' file as committed after it, which gives each crossing its other end
+of the supply as vdd_alt. The function testbench releases its resets at crests at both ends of the supply, so
+each crossing also runs the crest releases of the crossing on the other side of the supply range.
 
 .. list-table::
    :header-rows: 1
@@ -58,36 +60,36 @@ in the first column.
      - ss_cold_high
      - ss_cold_bcs
      - ff_hot_wcs
-   * - held error, three cases (function, mV), within ±15
-     - 2.79 to 5.80
-     - 2.44 to 9.21
-     - 0.19 to 13.95
-     - 1.70 to 4.42
-     - 0.61 to 4.22
-   * - hold against vcm at the end of a reset (function, mV), within ±2
+   * - held error, six cases (function, mV), within ±15
+     - 1.94 to 5.97
+     - 1.26 to 8.41
+     - -0.33 to 2.92
+     - -0.39 to 3.50
+     - 0.15 to 3.86
+   * - hold against vcm at the end of a reset, both supplies (function, mV), within ±2
      - 0.001
      - 0.004
-     - 0.027
-     - 0.057
+     - 0.058
+     - 0.053
      - 0.001
    * - charge loop margin, 0.1 uA to the full current (chargeloop, deg), 45 or more
-     - 60.5
-     - 69.2
+     - 60.9
+     - 69.3
      - 77.1
-     - 67.1
-     - 70.1
+     - 67.3
+     - 70.2
    * - charge loop margin at 1 to 30 nA, printed (chargeloop, deg)
-     - 24.6
+     - 24.7
      - 27.0
      - 21.6
      - 20.9
-     - 25.8
+     - 25.9
    * - full charge current (chargeloop, uA)
-     - 3.41
-     - 3.32
-     - 3.49
-     - 3.42
-     - 3.48
+     - 2.61
+     - 2.55
+     - 2.68
+     - 2.60
+     - 2.67
    * - buffer phase margin, worst level (loop, deg), 55 or more
      - 66.4
      - 70.8
@@ -114,7 +116,7 @@ in the first column.
      - 5.8
    * - tp against the hold (testpin, mV), within ±2
      - -0.65 to -0.34
-     - -0.66 to -0.33
+     - -0.67 to -0.33
      - -0.45 to -0.27
      - -0.49 to -0.28
      - -0.56 to -0.34
@@ -127,26 +129,22 @@ in the first column.
    * - idle supply current (supply, uA)
      - 6.76
      - 6.70
-     - 6.90
-     - 6.74
      - 6.93
+     - 6.74
+     - 6.96
    * - supply current with a 300 mV, 100 kHz input (supply, uA)
      - 5.81
-     - 5.55
+     - 5.56
      - 5.57
-     - 5.49
+     - 5.50
      - 5.93
 
-All 30 runs ran, and none found its operating point by source stepping. In the run of commit 91a8862, before
-the pin edges were paced, the function testbench at ss_cold_bcs and the testpin testbench at ss_cold_high had
-stopped with a time step too small at the deep n-well diode that stands in for S1's well junction (design notes,
-"Time step at the pin edges"); both ran here.
+All 30 runs ran, and none found its operating point by source stepping.
 
-Every figure holds its row. The worst is the held error of the reset released at a crest at ss_cold_high: the
-hold ends at 0.91613 V for a crest of 0.90218 V, +13.95 mV against ±15 mV, with 1.05 mV of margin, where the
-same case reads +4.62 mV at ss_cold in the release run of commit 4b5e52c. Its cause was not analysed, and it
-is a finding for the next revision of the comparator. The buffer's DC loop gain at 0.9 V falls to 52 dB at
-both crossings with a hot 1.08 V supply, against the 60 dB design target of the follower. The held error and
-the test-pin reading at those crossings stay within their rows, and no locked row covers the gain itself, so
-the shortfall is recorded here and in the design review (R16). The buffer's input gate draws 18 pA at
-ff_hot_low against 5.8 pA at ff_hot_wcs.
+Every figure holds its row. The worst held error is the reset released at a crest of a 300 mV sine at
+ss_hot_low, +8.41 mV (the hold at 0.90909 V for a crest of 0.90067 V), against ±15 mV. At ss_cold_high, where
+the previous circuit held +13.95 mV on the 300 mV release and +31.5 mV on a 50 mV one, the six cases read -0.33
+to +2.92 mV. The buffer's DC loop gain at 0.9 V falls to 52 dB at both crossings with a hot 1.08 V supply,
+against the 60 dB design target of the follower. The held error and the test-pin reading at those crossings
+stay within their rows, and no locked row covers the gain itself, so the shortfall is recorded here and in the
+design review (R16). The buffer's input gate draws 18 pA at ff_hot_low against 5.8 pA at ff_hot_wcs.

@@ -13,7 +13,10 @@ quarter copy of the charge current in the comparator's load diode turns comparat
 transconductor, so the current tapers off as the hold nears the input. The comparator's second stage has a
 small pull-up and a sink that follows the current of the pair's vin side, so the sink is off while holding and
 the charge gate starts towards turn-on as vin nears the hold. The hold then follows an amplitude that rises
-over many periods, or steps up by a few mV without a reset, at 100 kHz. An off replica of the charge device
+over many periods, or steps up by a few mV without a reset, at 100 kHz. While S1 is closed the lockout holds the
+charge gate at vdd and the comparator's first stage at its hold level, so a reset released at any phase of the
+input starts like a crest in normal operation, and the charge-current source, which saturates at 4.3 uA, keeps
+the first burst near the loop's own current. An off replica of the charge device
 cancels its leakage through an hv NMOS mirror. A current-mirror OTA buffers the hold into the 2 pF ADC load.
 No error is trimmed.
 
@@ -123,11 +126,11 @@ Timing
      - Requirement
    * - reset
      - rst high for at least 100 us. With a 300 mV input running, out stands +0.04,
-       +0.14 and +0.02 mV from vcm 1 us before rst falls, at tt, ss_cold and
-       ff_hot.
+       +0.13 and +0.02 mV from vcm 1 us before rst falls, at tt, ss_cold and
+       ff_hot, and +0.04, +0.08 and +0.02 mV at the other end of the supply.
    * - acquire
-     - rst low with the input present. The first crest is held, and after a step from 50 to 300 mV at
-       100 kHz out settles within 2 mV of its final level in 7.9 us or less.
+     - rst low with the input present, at any phase of it. The first crest is held, and after a step from 50 to
+       300 mV at 100 kHz out settles within 2 mV of its final level in 7.9 us or less.
    * - read by the ADC
      - any time after the crest. The hold droops by less than 5 mV in 1 ms at 70 C.
    * - test read
@@ -136,15 +139,15 @@ Timing
        tester's 50 pF.
    * - preset
      - test and preset high for 1 ms, with tp forced at 0.6 to 0.9 V through 50 Ohm or less. 290 us after
-       preset falls, the hold stands -0.28, -0.20 and -0.12 mV from
-       a forced 0.9 V and +1.66, +1.75 and +4.95 mV from a
+       preset falls, the hold stands -0.19, -0.12 and -0.01 mV from
+       a forced 0.9 V and +1.86, +1.75 and +4.81 mV from a
        forced 0.6 V at tt, ss_cold and ff_hot; at ff_hot the current into the hold at 70 C lifts the 0.6 V
        preset.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the release run of commit 4b5e52c (``signoff run signoff/itapek.toml
+Every figure below comes from the release run of commit 0fc6c5c (``signoff run signoff/itapek.toml
 --release``, SIGNOFF PASS itapek), unless the text names another run. Extracted means the core
 (comparator, charge path, replica, mirror, lockout and S1) simulated from its drawn and extracted layout, with
 bias, buffer, switches and control from their netlists; signoff labels such rows "met on the schematic"
@@ -163,28 +166,29 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - Netlist
    * - Peak error, 50 to 300 mV at 10 kHz, worst of 5 mismatch samples (mV)
      - within ±15
-     - +3.12
-     - +6.06
-     - +3.79
+     - +3.36
+     - +6.17
+     - +3.90
      - extracted
-   * - Held error of the whole circuit, worst of 300 mV at 100 kHz, 50 mV at 10 kHz and a reset released at
-       a crest (mV)
+   * - Held error of the whole circuit, worst of 300 mV at 100 kHz, 50 mV at 10 kHz after a reset, and
+       resets released at crests of 50 and 300 mV at 10 kHz at both ends of the supply (mV)
      - within ±15
-     - +2.89
-     - +4.62
-     - +3.92
+     - +3.50
+     - +2.92
+     - +5.97
      - extracted
    * - Held error after amplitudes that rise over 20 periods or step up by 20 or 3 mV without reset, ending at
        300 and 50 mV, at 100 kHz and 10 kHz, worst (mV)
      - within ±8.6
-     - -3.02
-     - +4.77
-     - +7.83
+     - -3.12
+     - +4.76
+     - +7.59
      - extracted
-   * - Hold against vcm 1 us before the end of a reset with a 300 mV input running (mV)
+   * - Hold against vcm 1 us before the end of a reset with a 300 mV input running, at both ends of the supply
+       (mV)
      - within ±2
      - +0.003
-     - +0.066
+     - +0.058
      - +0.001
      - extracted
    * - Integral nonlinearity, 50 to 300 mV (mV)
@@ -201,9 +205,9 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - extracted
    * - Settling within 2 mV of out's own final level after a step from 50 to 300 mV at 100 kHz (us)
      - 200 or less
-     - 7.79
-     - 7.93
-     - 7.62
+     - 7.87
+     - 7.95
+     - 7.63
      - extracted
    * - Buffer phase margin into 2 pF, worst of three levels (deg)
      - 55 or more
@@ -213,21 +217,21 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - schematic
    * - Charge loop phase margin, 0.1 uA to 95% of the full charge current (deg)
      - 45 or more
-     - 70.1
+     - 70.2
      - 76.6
-     - 60.8
+     - 61.1
      - extracted
    * - Hold overshoot after a 1 mV step of vin, charge current held at 1 to 30 nA (mV)
      - 0.5 or less
-     - 0.42
+     - 0.43
      - 0.34
      - 0.47
      - extracted
    * - Full charge current (uA)
      - 
-     - 3.35
-     - 3.42
-     - 3.48
+     - 2.58
+     - 2.60
+     - 2.67
      - extracted
    * - Test-pin reading against the hold (mV)
      - within ±2
@@ -261,24 +265,26 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - extracted
    * - Peak error at 1 kHz, 50 and 300 mV, stretch (mV)
      - within ±15
-     - +1.68
-     - +4.88
-     - +12.92
+     - +1.66
+     - +4.87
+     - +12.69
      - extracted
    * - Model against the transistors, error at 200 mV and 10 kHz (mV)
      - within ±2
-     - -0.023
-     - -0.039
-     - -0.016
+     - -0.014
+     - -0.029
+     - -0.026
      - model and extracted
 
 The errors are positive at 10 kHz and below, because the comparator's sink starts the charge gate towards
 turn-on while vin is still just below the hold, and at ff_hot because the buffer's input gate pushes some 31
 pA into a hold near 0.65 V at 70 C, which the detector cannot undo between crests. That current sets the peak
 error at 1 kHz at ff_hot and the 50 mV envelope cases at 10 kHz there. At 100 kHz the held level sits within
-3.26 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or steps
-up by 3 or 20 mV. Below 0.1 uA of charge current the charge loop's margin is 20.6 to 61.3 degrees (printed by
-the chargeloop testbench), so the hold overshoot at those currents is given instead.
+3.12 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or steps
+up by 3 or 20 mV. A reset released at a crest of 50 or 300 mV at 10 kHz holds -0.33 to +5.97 mV at the three
+corners at both ends of the supply, the worst being 300 mV at ff_hot's process and temperature at 1.08 V.
+Below 0.1 uA of charge current the charge loop's margin is 20.6 to 61.3 degrees (printed by the chargeloop
+testbench), so the hold overshoot at those currents is given instead.
 
 Model
 -----
@@ -321,15 +327,15 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
    * - comparator trip
      - +1.39
      - +1.50
-     - +0.97
+     - +0.74
    * - turn-on drive over gain
      - +0.07
      - +0.01
      - +0.30
    * - charge loop, large-signal (crest transients)
      - +0.59
-     - +0.46
-     - +0.96
+     - +0.47
+     - +0.94
    * - injection
      - +0.02
      - +0.05
@@ -337,46 +343,43 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
    * - droop
      - -0.09
      - -0.03
-     - +0.14
+     - +0.15
    * - buffer
      - -0.01
      - +0.01
      - -0.02
    * - model, total (noiseless)
      - +1.97
-     - +1.99
-     - +2.34
-   * - transistors, noiseless transient, extracted core
      - +2.00
-     - +2.03
-     - +2.36
+     - +2.08
+   * - transistors, noiseless transient, extracted core
+     - +1.98
+     - +2.02
+     - +2.11
    * - agreement (row model_agreement, limit ±2)
-     - -0.023
-     - -0.039
-     - -0.016
+     - -0.014
+     - -0.029
+     - -0.026
 
-The terms come from the model testbench of the release run of commit 4b5e52c. The comparator's gain at the
-trip is 58.8, 59.3 and 53.2 dB, the hold
-capacitance measured at the node 10.97, 11.97 and
-9.98 pF, and the charge device turns off 0.86,
-0.81 and 0.93 us after vin's crest. The noise estimate, printed apart,
-is 23.6, 21.8 and 25.9 uV rms at the comparator's
-input over the loop's bandwidth at the crest current.
+The terms come from the model testbench of the release run of commit 0fc6c5c. The comparator's gain at the
+trip is 58.8, 59.3 and 53.2 dB, the hold capacitance measured at the node 10.97, 11.97 and 9.98 pF, and the
+charge device turns off 0.87, 0.80 and 0.92 us after vin's crest. The noise estimate, printed apart, is 23.5,
+21.8 and 26.1 uV rms at the comparator's input over the loop's bandwidth at the crest current.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-records`` on commit b69a9d9 ran the model testbench at the three corners, set the model beside
+``make model-records`` on commit 0fc6c5c ran the model testbench at the three corners, set the model beside
 whole-circuit runs (noiseless transients, core extracted) at 1, 10, 30 and 100 kHz at 50, 150 and 300 mV and
 two envelope cases at each corner, evaluated the model over 1, 2, 5, 10, 20, 50 and 100 kHz and 50 to 300 mV
 in 50 mV steps (three periods from reset each), its droop from 0 to 70 C, and the 3 sigma error with the
-spread of ``make montecarlo`` on commit f735df7 (the same circuit). In that mismatch run of peak10k at tt all
-50 samples ran; the worst error per sample has a mean of +2.19 mV and a sigma of 1.25 mV, and the worst of all
-is +6.65 mV (sample 28).
+spread of ``make montecarlo`` on the same commit. In that mismatch run of peak10k at tt all 50 samples ran; the
+worst error per sample has a mean of +2.31 mV and a sigma of 1.20 mV, and the worst of all is +5.39 mV
+(sample 8).
 
-Model and transistors agree within 2 mV at all 42 points. The largest difference is -0.73 mV (ff_hot, 150 mV,
-100 kHz: model +2.56 mV, transistors +3.29 mV), and the next -0.67 mV (ss_cold, 50 mV, 100 kHz). The largest
-error is at 1 kHz and 50 mV at ff_hot: +12.66 mV from the model and +12.92 mV from the transistors.
+Model and transistors agree within 2 mV at all 42 points. The largest difference is -0.94 mV (ff_hot, 150 mV,
+100 kHz: model +2.08 mV, transistors +3.02 mV), and the next -0.70 mV (ss_cold, 50 mV, 100 kHz). The largest
+error is at 1 kHz and 50 mV at ff_hot: +12.42 mV from the model and +12.69 mV from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -386,24 +389,24 @@ error is at 1 kHz and 50 mV at ff_hot: +12.66 mV from the model and +12.92 mV fr
      - ss_cold
      - ff_hot
    * - Model error over 1 to 100 kHz and 50 to 300 mV, noiseless (mV)
-     - +0.61 to +2.86
-     - +0.49 to +4.92
-     - +1.84 to +12.66
+     - +0.34 to +2.75
+     - +0.58 to +4.92
+     - +0.96 to +12.42
    * - Model droop over 1 ms, worst from 0 to 70 C (mV)
      - -0.58
-     - -0.27
+     - -0.26
      - +4.10
    * - Largest model error plus 3 sigma of the mismatch error, worst amplitude (mV)
-     - 6.97 (300 mV)
-     - 9.03 (300 mV)
-     - 16.78 (50 mV)
+     - 6.60 (300 mV)
+     - 8.77 (300 mV)
+     - 16.26 (50 mV)
 
-The mismatch sigma, 1.370 to 1.373 mV at each amplitude, comes from the 50 samples of ``make montecarlo`` at
+The mismatch sigma, 1.279 to 1.283 mV at each amplitude, comes from the 50 samples of ``make montecarlo`` at
 tt and is applied at every corner, because the mismatch run covers tt only. At ff_hot the bound exceeds ±15 mV
-for 50 mV (16.78 mV, at 1 kHz); at 100 mV it is 14.01 mV. The current into the hold at 70 C, some 31 pA from
+for 50 mV (16.26 mV, at 1 kHz); at 100 mV it is 13.49 mV. The current into the hold at 70 C, some 31 pA from
 the buffer's input gate near 0.65 V, acts over the 2.5 ms from the first crest to the read at 1 kHz and sets a
-nominal error of +12.9 mV there, to which the mismatch spread at 10 kHz is added. The 1 kHz figure is a
-stretch row of the specification, judged on nominal devices (peak_error_1k, +12.92 mV at ff_hot), and no row
+nominal error of +12.7 mV there, to which the mismatch spread at 10 kHz is added. The 1 kHz figure is a
+stretch row of the specification, judged on nominal devices (peak_error_1k, +12.69 mV at ff_hot), and no row
 or run judges mismatch at 1 kHz, so this bound is an estimate only, recorded here as a finding. Every other
 bound is within ±15 mV.
 
@@ -411,7 +414,7 @@ Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` (``make datasheet-plots``) from the values of the release run of
-commit 4b5e52c and the ``make model-records`` run of the same commit. The test-read curve reruns that run's
+commit 0fc6c5c and the ``make model-records`` run of the same commit. The test-read curve reruns that run's
 testpin deck at tt with its waveforms written out. The layout picture is drawn by ``layout/plot.py`` (``make
 plot``).
 
@@ -436,13 +439,13 @@ plot``).
 .. figure:: core_layout.png
 
    The drawn core: comparator, charge-current source, charge device with its replica, cascode and mirror,
-   lockout and S1, 6752 um2 (``make plot`` on commit 4b5e52c, the same picture as on commit aec6d96).
+   lockout and S1, 6410 um2 (``make plot`` on commit 0fc6c5c).
 
 Drawn core
 ----------
 
 ``signoff run signoff/core.toml`` checks DRC, LVS and the charge_loop row on the core alone (SIGNOFF PASS core
-in the release run of commit 4b5e52c), 6752 um2. The drawing shields hold, the charge gate, leak and the
+in the release run of commit 0fc6c5c), 6410 um2. The drawing shields hold, the charge gate, leak and the
 comparator's first stage between quiet tracks, and the layout script stops when any other net comes within 0.8
 um of them. Lead, the comparator's mirror node, is not shielded, because the pair's interleaved drains bring
 its drops across those of the first stage; its largest coupling is 2.6 fF.
@@ -518,9 +521,10 @@ summary, model, logic bench, flow and layout scripts), draws the core, and runs 
 (every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with the core
 extracted). CI runs ``bash .ci/run``, which installs what it uses and runs ``make`` and ``make test`` on a
 clean clone. Every whole-circuit testbench starts in reset with nodesets on the switch lines and the analog
-nets, so that its operating point converges directly; a run whose log shows source stepping fails
-(``scripts/opcheck.py``), because source stepping leaves false leakage in the transient. Each edge of rst,
-test and preset in those testbenches carries a breakpoint every 0.25 ns for 30 ns (``benches/pace.inc``),
+nets, and every configuration starts the operating point in gmin stepping from those nodesets (noopiter), so
+that it converges without source stepping. A run whose log shows source stepping fails
+(``scripts/opcheck.py``), because source stepping leaves false leakage in the transient. Each edge of rst, test
+and preset in those testbenches carries a breakpoint every 0.25 ns for 30 ns (``benches/pace.inc``),
 without which a step across the logic's switching could stop the run (design notes, "Time step at the pin
 edges"). The README names the last clean-clone CI run and its time.
 
@@ -545,7 +549,7 @@ Planted faults are patches that a test applies to a copy of the project, and eac
      - S3's clear against S1 dropped from S3's start, a hazard that shows only with skewed pins
      - logic_overlaps
    * - ``lockout_undriven.patch``
-     - the lockout's gate left undriven
+     - the lockout left undriven, both the PMOS on the charge gate and the comparator's input
      - reset_level
    * - ``replica_gate_open.patch``
      - the replica's gate left open in the drawing

@@ -606,3 +606,83 @@ testbench, with vdd set to 1.08 V at each corner). At 1.2 V and 1.32 V the pair 
 at 0.9 V is still 62.0 dB at ss_cold, where the supply is 1.08 V, and the test-pin and buffer-offset rows are met
 there, so the headroom stands. Restoring it would need PMOS loads with a smaller Vsg or a pair with a larger
 Vgs, and neither was tried. This is left to the buffer's revision.
+
+Reset released at a crest on a high supply
+------------------------------------------
+
+The function testbench released a reset at a crest only for a 300 mV sine and only at each corner's own
+supply. With a 50 mV, 10 kHz sine running through a reset released at its crest on ss devices at 1.32 V and 0
+C, the hold ended +31.45 mV above the crest, and the 300 mV release there read +14.10 mV (function testbench
+with the crest releases added at vdd_alt, core extracted, on the circuit of commit 6c2b75f). At tt the 50 mV
+release read +12.53 mV. The crossing ss_cold_high had read +13.95 mV on that 300 mV release, with no cause
+recorded.
+
+Through the reset vin stands above the hold, which S1 and S2 keep at vcm, so the comparator sits in its
+charging state with its first stage at 1.31 V, and only the lockout holds the charge gate near vdd. About 20
+ns after rst falls S1 opens and the lockout lets go, and the charge gate falls to 0.03 V within 40 ns, without
+the taper that the quarter copy gives while charging. The loop's full current of 3.4 uA is set by that copy,
+not by the source, which could pass 10.2 uA at tt. As the source node fell by 0.12 V it dumped the source's
+channel charge into the hold and dipped pbias by 37 mV, and the hold rose from 0.600 to 0.672 V in 80 ns,
+about 11 uA into its 12 pF. The first stage slews back through the Miller capacitor only after about 140 ns. A
+300 mV step leaves that burst under the crest and the loop then tapers, but a 50 mV step needs only 0.6 pC.
+The schematic core read +1.0 mV there only because its gate came back some 20 ns sooner, and its burst also
+reached the crest.
+
+The variants were compared in transients of the whole circuit at ss, 1.32 V, 0 C with 50 mV, the schematic
+core carrying the drawn wiring of its fast nets as capacitors (22 fF on the gate, 56 fF on the first stage, 30
+fF on lead, 22 fF on the source node, and the couplings of the source node to pbias and to the sink's gate).
+That stand-in gives a first burst of 75.3 mV and +24.3 mV held, against 82.9 mV and +31.5 mV for the extracted
+core. The first burst is the hold's rise from the release until the charge gate is back near vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - First burst (mV)
+     - Held error (mV)
+   * - load mirror held off through the reset by a PMOS from vdd
+     - 63.7
+     - +12.8
+   * - the sink's gate held at 0 V through the reset
+     - 71.8
+     - +21.1
+   * - first stage held at its hold level through the reset
+     - 24.4
+     - +0.6
+   * - source of 16 um in place of 40 um
+     - 45.4
+     - +0.1
+   * - both of the last two
+     - 17.5
+     - +0.6
+
+Holding the mirror or the sink off only delays the start. The first stage still rises to vdd before the gate
+moves, because at these times the zero resistor parts the Miller capacitor from the gate, and the gate then
+falls at the sink's full current. With the first stage held at its hold level the sink is on at the release,
+so the gate starts down at once while the first stage is still in range, and the quarter copy and the pull-up
+bring it back within about 65 ns. A clamp diode from the source node to the gate did not shorten the burst
+(schematic core without the wiring: 52.6 mV against 52.4 mV).
+
+The first stage is now pulled to its hold level while S1 is closed, by an nbias sink of twice the tail
+switched by s1, and first settles where the clamp makes up the difference, as in hold. This costs about 1 uA
+more while S1 is closed. The source is 16 um, eight times the bias leg (4.3 uA saturated at tt), so a burst
+stays near the loop's own current. The full charge current falls from 3.35 to 3.48 uA to 2.58 to 2.67 uA
+(chargeloop), above the 1.9 uA that the steepest 100 kHz slope needs, and the charge loop's worst margin moves
+from 60.8 to 61.1 degrees (release run of commit 0fc6c5c). Drawn and extracted, the first burst is 10.6 to
+22.6 mV at 50 mV over the three processes at both ends of the supply, 0.13 to 0.27 pC against the 0.6 pC of
+the step, and the releases at 0.5 to 2 us before or after the crest, at 0, 45, 135 and 270 degrees of the
+sine, and at 100 kHz on the crest and 0.3 and 1 us before it read -3.9 to +1.8 mV at ss, 1.32 V, 0 C and at
+tt. Five mismatch samples read -2.3 to -0.1 mV at 50 mV and +1.0 to +2.8 mV at 300 mV at ss, 1.32 V, 0 C, and
++4.2 to +6.4 mV at 300 mV at ff, 1.08 V, 70 C (scratch transients of the whole circuit with the core of commit
+0fc6c5c drawn and extracted, outside CI). The release run's figures are in the datasheet.
+
+The lockout PMOS alone no longer decides the reset level. With only its gate tied to vdd, the hold stayed at
+vcm through the crest-release reset (+0.0025 mV at tt), so the planted fault lockout_undriven now leaves the
+comparator's lockout input undriven as well (+117, +197 and +78 mV at tt, ss_cold and ff_hot in the fault's
+run of the release run of commit 0fc6c5c).
+
+Drawn again, the supply testbench at tt lost its operating point: the first Newton pass failed, and gmin and
+source stepping failed after it. The same netlist converged with the new sink node's nodeset at 0.3, 0.5, 0.8
+or 1.0 V and failed at 0.69 or 0.75 V, so a nodeset would only move the failure. The [spice] options of every
+configuration now carry noopiter, which starts gmin stepping from the nodesets, and every deck of the release
+run of commit 0fc6c5c converged that way.

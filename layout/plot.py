@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 # block names, one per row cell of layout/core.py
 CAPTIONS = {
-    "input": ["comparator input pair", "and tail"],
+    "input": ["comparator input pair, tail,", "first-stage hold"],
     "load": ["comparator loads"],
     "source": ["charge-current source,", "sink mirror"],
     "pull": ["second stage: pull-up,", "sink, clamp, lockout"],
