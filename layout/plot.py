@@ -11,7 +11,7 @@ CAPTIONS = {
     "input": ["comparator input pair, tail,", "first-stage hold"],
     "load": ["comparator loads"],
     "source": ["charge-current source,", "sink mirror"],
-    "pull": ["second stage: pull-up,", "sink, clamp, lockout"],
+    "pull": ["second stage: pull-up, sink,", "clamp, lockout, load switch"],
     "match": ["charge device, replica, S1,", "cascode, mirror, lead copy"],
     "passive": ["Miller capacitor (left),", "zero resistor (right)"],
 }

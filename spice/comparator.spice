@@ -1,4 +1,4 @@
-.subckt comparator vdd vss inp inn nbias out mirror lockout
+.subckt comparator vdd vss inp inn nbias out mirror lockout lockoutb
 
 * tail, 1 uA from nbias
 xtail tail nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
@@ -21,12 +21,19 @@ xloadn first mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 * tail at ss_cold
 xclamp vdd out first vss sg13_lv_nmos w=4u l=1u ng=1
 
-* first stage held at its hold level while lockout is high
+* first stage held at its hold level while lockout is high (lockoutb low)
 * vin can stand above the hold through a reset. Left free, first would then rest at vdd, and the
-* charge gate would fall to full drive as soon as the lockout lets go. The sink takes twice the
-* tail, so first sits where the clamp makes up the difference, as in hold
+* charge gate would fall to full drive as soon as the lockout lets go. The switch on the load diode
+* takes the vin side's current straight from vdd, so the loads and the sink's copy carry nothing,
+* and the sink, the tail's own size, stands in for the sense device: first sits where the clamp
+* carries one tail current, as in hold. A sink that fought the load instead had to take twice the
+* tail, all of it from vdd through the clamp (design notes, "Supply current in reset").
+* The switch is small and sits beside the lockout on s1b's existing track: its channel charge and
+* a track of s1b along the diode's kicked the diode, and through the vin device vin, when it opened.
+* Off, it leaks from vdd into the diode, which only takes current from the loads
+xmirroroff mirror lockoutb vdd vdd sg13_lv_pmos w=0.5u l=0.4u ng=1
 xhold first lockout holdsink vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-xholdsink holdsink nbias vss vss sg13_lv_nmos w=4u l=4u ng=1
+xholdsink holdsink nbias vss vss sg13_lv_nmos w=2u l=4u ng=1
 
 * second stage
 * a large pull-up's gate would be most of the charge that first must move before the output

@@ -2,7 +2,7 @@
 
 .subckt core vdd vss vin sense hold g nbias pbias s1 s1b
 
-xcomparator vdd vss vin sense nbias gate lead s1 comparator
+xcomparator vdd vss vin sense nbias gate lead s1 s1b comparator
 
 * charge current source, 4.3 uA saturated, 2.6 to 2.7 uA at full drive over the corners
 * Eight times the bias leg, so that a burst at turn-on stays near the loop's own full current. A wider
