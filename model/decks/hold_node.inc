@@ -38,9 +38,11 @@ ctp tp 0 50p
 
 * operating points near the solution, so that none is found by source stepping
 * Nets inside the core get plain values, because a braced value on a net that does not exist
-* stops ngspice with a syntax error
+* stops ngspice with a syntax error. Every deck starts with vin below the hold or in reset, where
+* the comparator's load diode carries nothing and lead sits near vdd; from 0.9 V the 1 kHz, 300 mV
+* crests 2 to 10 mV above 0.9 V at ss_cold failed gmin stepping
 .nodeset v(iref)=0.3 v(nbias)=0.3 v(pbias)={vdd-0.5} v(hold)={level} v(out)={level} v(g)={level}
-.nodeset v(xcore.gate)=1.2 v(xcore.source)=1.2 v(xcore.lead)=0.9 v(xcore.leak)=0.08
+.nodeset v(xcore.gate)=1.2 v(xcore.source)=1.2 v(xcore.lead)=1.0 v(xcore.leak)=0.08
 .nodeset v(xcore.replica)=0.8 v(xcore.xcomparator_first)=0.9 v(xcore.xcomparator_tail)=0.6
 .nodeset v(xcore.xcomparator_comp)=1.2
 .nodeset v(xbuffer.up)={vdd-0.3} v(xbuffer.down)={vdd-0.3} v(xbuffer.tail)={level-0.15}
