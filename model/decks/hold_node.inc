@@ -37,16 +37,17 @@ rtp tp 0 100meg
 ctp tp 0 50p
 
 * operating points near the solution, so that none is found by source stepping
-* Nets inside the core get plain values, because a braced value on a net that does not exist
-* stops ngspice with a syntax error. Every deck starts with vin below the hold or in reset, where
-* the comparator's load diode carries nothing and lead sits near vdd, and first sits a clamp's vgs
-* below vdd with the tail under the hold's side of the pair (0.70 and 0.50 V at ss_cold with a
-* 0.8 V hold). From lead 0.9 V, first 0.9 V and tail 0.6 V, four crest decks at 1 kHz failed gmin
-* stepping at ss_cold
+* Nets inside the comparator get plain values, because a braced value on a net that does not exist
+* stops ngspice with a syntax error; lead, gate and source are the core's own nets. Every deck starts
+* with vin below the hold or in reset, where the comparator's load diode carries nothing and lead
+* sits near vdd, the charge gate and its source sit near vdd, and first sits a clamp's vgs below vdd
+* with the tail under the hold's side of the pair (0.70 and 0.50 V at ss_cold with a 0.8 V hold).
+* From lead 0.9 V, first 0.9 V, tail 0.6 V and gate, source and comp at 1.2 V, crest decks at 1 kHz
+* and 200 or 300 mV failed gmin stepping at ss_cold
 .nodeset v(iref)=0.3 v(nbias)=0.3 v(pbias)={vdd-0.5} v(hold)={level} v(out)={level} v(g)={level}
-.nodeset v(xcore.gate)=1.2 v(xcore.source)=1.2 v(xcore.lead)=1.0 v(xcore.leak)=0.08
+.nodeset v(xcore.gate)=1.05 v(xcore.source)=1.05 v(xcore.lead)={vdd-0.05} v(xcore.leak)=0.08
 .nodeset v(xcore.replica)=0.8 v(xcore.xcomparator_first)=0.75 v(xcore.xcomparator_tail)=0.5
-.nodeset v(xcore.xcomparator_comp)=1.2
+.nodeset v(xcore.xcomparator_comp)=1.05
 .nodeset v(xbuffer.up)={vdd-0.3} v(xbuffer.down)={vdd-0.3} v(xbuffer.tail)={level-0.15}
 .nodeset v(xbuffer.turn)=0.74 v(xbuffer.source_inner)={vdd-0.04} v(xbuffer.turn_inner)={vdd-0.04}
 .nodeset v(xbuffer.sink)=0.33 v(xbuffer.sink_inner)=0.33
