@@ -4,10 +4,10 @@ Crossings
 The three locked corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V,
 70 C, passives bcs). The specification's ranges allow five more crossings, and each block's shortest testbench
 was run once at each of them, outside CI, with the core extracted from its drawing as in the signoff runs. The
-corners are defined in ``signoff/crossings/itapek_crossings.toml``, which holds no rows, and ``make
-crossings`` runs the benches below through ``signoff sim``, eight runs at a time. The figures here come from
-``make crossings`` on commit 0fc6c5c (the comparator held at its hold level through a reset and the 16 um
-charge-current source), with the crossings' file as committed after it, which gives each crossing its other end
+corners are defined in ``signoff/crossings/itapek_crossings.toml``, which holds no rows, and ``make crossings``
+runs the benches below through ``signoff sim``, eight runs at a time. The figures here come from ``make
+crossings`` on commit 58e2d4f (the comparator's loads switched off and its first stage held by a sink of one
+tail current through a reset), run with CROSSINGS_JOBS=4. The crossings' file gives each crossing its other end
 of the supply as vdd_alt. The function testbench releases its resets at crests at both ends of the supply, so
 each crossing also runs the crest releases of the crossing on the other side of the supply range.
 
@@ -61,16 +61,16 @@ in the first column.
      - ss_cold_bcs
      - ff_hot_wcs
    * - held error, six cases (function, mV), within ±15
-     - 1.94 to 5.97
-     - 1.26 to 8.41
-     - -0.33 to 2.92
-     - -0.39 to 3.50
-     - 0.15 to 3.86
+     - 0.95 to 4.84
+     - 1.23 to 8.22
+     - 0.10 to 2.69
+     - -0.66 to 3.05
+     - 0.21 to 3.45
    * - hold against vcm at the end of a reset, both supplies (function, mV), within ±2
      - 0.001
-     - 0.004
-     - 0.058
-     - 0.053
+     - 0.005
+     - 0.064
+     - 0.057
      - 0.001
    * - charge loop margin, 0.1 uA to the full current (chargeloop, deg), 45 or more
      - 60.9
@@ -83,7 +83,7 @@ in the first column.
      - 27.0
      - 21.6
      - 20.9
-     - 25.9
+     - 25.8
    * - full charge current (chargeloop, uA)
      - 2.61
      - 2.55
@@ -138,13 +138,20 @@ in the first column.
      - 5.57
      - 5.50
      - 5.93
+   * - supply current in reset with a 300 mV, 100 kHz input (supply, uA)
+     - 6.42
+     - 6.12
+     - 6.17
+     - 6.05
+     - 6.56
 
 All 30 runs ran, and none found its operating point by source stepping.
 
 Every figure holds its row. The worst held error is the reset released at a crest of a 300 mV sine at
-ss_hot_low, +8.41 mV (the hold at 0.90909 V for a crest of 0.90067 V), against ±15 mV. At ss_cold_high, where
-the previous circuit held +13.95 mV on the 300 mV release and +31.5 mV on a 50 mV one, the six cases read -0.33
-to +2.92 mV. The buffer's DC loop gain at 0.9 V falls to 52 dB at both crossings with a hot 1.08 V supply,
-against the 60 dB design target of the follower. The held error and the test-pin reading at those crossings
-stay within their rows, and no locked row covers the gain itself, so the shortfall is recorded here and in the
-design review (R16). The buffer's input gate draws 18 pA at ff_hot_low against 5.8 pA at ff_hot_wcs.
+ss_hot_low, +8.22 mV (the hold at 0.90913 V for a crest of 0.90091 V), against ±15 mV. At ss_cold_high, where
+an earlier circuit held +13.95 mV on the 300 mV release and +31.5 mV on a 50 mV one, the six cases read +0.10
+to +2.69 mV. In reset the supply current stays at 6.05 to 6.56 uA, under the idle figure at every crossing. The
+buffer's DC loop gain at 0.9 V falls to 52 dB at both crossings with a hot 1.08 V supply, against the 60 dB
+design target of the follower. The held error and the test-pin reading at those crossings stay within their
+rows, and no locked row covers the gain itself, so the shortfall is recorded here and in the design review
+(R16). The buffer's input gate draws 18 pA at ff_hot_low against 5.8 pA at ff_hot_wcs.

@@ -130,7 +130,7 @@ Timing
        ff_hot, and +0.04, +0.08 and +0.02 mV at the other end of the supply.
    * - acquire
      - rst low with the input present, at any phase of it. The first crest is held, and after a step from 50 to
-       300 mV at 100 kHz out settles within 2 mV of its final level in 7.9 us or less.
+       300 mV at 100 kHz out settles within 2 mV of its final level in 7.94 us or less.
    * - read by the ADC
      - any time after the crest. The hold droops by less than 5 mV in 1 ms at 70 C.
    * - test read
@@ -139,15 +139,15 @@ Timing
        tester's 50 pF.
    * - preset
      - test and preset high for 1 ms, with tp forced at 0.6 to 0.9 V through 50 Ohm or less. 290 us after
-       preset falls, the hold stands -0.19, -0.12 and -0.01 mV from
-       a forced 0.9 V and +1.86, +1.75 and +4.81 mV from a
+       preset falls, the hold stands -0.22, -0.15 and -0.05 mV from
+       a forced 0.9 V and +1.88, +1.77 and +4.81 mV from a
        forced 0.6 V at tt, ss_cold and ff_hot; at ff_hot the current into the hold at 70 C lifts the 0.6 V
        preset.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the release run of commit 0fc6c5c (``signoff run signoff/itapek.toml
+Every figure below comes from the release run of commit 58e2d4f (``signoff run signoff/itapek.toml
 --release``, SIGNOFF PASS itapek), unless the text names another run. Extracted means the core
 (comparator, charge path, replica, mirror, lockout and S1) simulated from its drawn and extracted layout, with
 bias, buffer, switches and control from their netlists; signoff labels such rows "met on the schematic"
@@ -166,29 +166,29 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - Netlist
    * - Peak error, 50 to 300 mV at 10 kHz, worst of 5 mismatch samples (mV)
      - within ±15
-     - +3.36
-     - +6.17
-     - +3.90
+     - +2.41
+     - +5.35
+     - +2.91
      - extracted
    * - Held error of the whole circuit, worst of 300 mV at 100 kHz, 50 mV at 10 kHz after a reset, and
        resets released at crests of 50 and 300 mV at 10 kHz at both ends of the supply (mV)
      - within ±15
-     - +3.50
-     - +2.92
-     - +5.97
+     - +3.24
+     - +2.69
+     - +4.84
      - extracted
    * - Held error after amplitudes that rise over 20 periods or step up by 20 or 3 mV without reset, ending at
        300 and 50 mV, at 100 kHz and 10 kHz, worst (mV)
      - within ±8.6
-     - -3.12
-     - +4.76
-     - +7.59
+     - -3.10
+     - +4.77
+     - +7.58
      - extracted
    * - Hold against vcm 1 us before the end of a reset with a 300 mV input running, at both ends of the supply
        (mV)
      - within ±2
      - +0.003
-     - +0.058
+     - +0.064
      - +0.001
      - extracted
    * - Integral nonlinearity, 50 to 300 mV (mV)
@@ -206,8 +206,8 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
    * - Settling within 2 mV of out's own final level after a step from 50 to 300 mV at 100 kHz (us)
      - 200 or less
      - 7.87
-     - 7.95
-     - 7.63
+     - 7.94
+     - 7.61
      - extracted
    * - Buffer phase margin into 2 pF, worst of three levels (deg)
      - 55 or more
@@ -263,28 +263,36 @@ and ff_hot (ff, 1.32 V, 70 C, passives bcs).
      - 
      - 
      - extracted
+   * - Supply current in reset, rst high with a 300 mV, 100 kHz input running, reference included (uA)
+     - 8 or less
+     - 6.18
+     - 
+     - 
+     - extracted
    * - Peak error at 1 kHz, 50 and 300 mV, stretch (mV)
      - within ±15
-     - +1.66
-     - +4.87
+     - +1.67
+     - +4.88
      - +12.69
      - extracted
    * - Model against the transistors, error at 200 mV and 10 kHz (mV)
      - within ±2
-     - -0.014
-     - -0.029
-     - -0.026
+     - -0.017
+     - -0.027
+     - -0.027
      - model and extracted
 
 The errors are positive at 10 kHz and below, because the comparator's sink starts the charge gate towards
 turn-on while vin is still just below the hold, and at ff_hot because the buffer's input gate pushes some 31
 pA into a hold near 0.65 V at 70 C, which the detector cannot undo between crests. That current sets the peak
 error at 1 kHz at ff_hot and the 50 mV envelope cases at 10 kHz there. At 100 kHz the held level sits within
-3.12 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or steps
-up by 3 or 20 mV. A reset released at a crest of 50 or 300 mV at 10 kHz holds -0.33 to +5.97 mV at the three
+3.10 mV of the peak at every corner, whether the amplitude comes from a reset, rises over 20 periods or steps
+up by 3 or 20 mV. A reset released at a crest of 50 or 300 mV at 10 kHz holds +0.10 to +4.84 mV at the three
 corners at both ends of the supply, the worst being 300 mV at ff_hot's process and temperature at 1.08 V.
 Below 0.1 uA of charge current the charge loop's margin is 20.6 to 61.3 degrees (printed by the chargeloop
-testbench), so the hold overshoot at those currents is given instead.
+testbench), so the hold overshoot at those currents is given instead. In reset the whole circuit draws 6.18 uA
+at tt, less than the 6.73 uA idle after a reset: while S1 is closed a switch holds the comparator's loads off,
+and a sink of one tail current keeps its first stage at its hold level.
 
 Model
 -----
@@ -327,7 +335,7 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
    * - comparator trip
      - +1.39
      - +1.50
-     - +0.74
+     - +0.73
    * - turn-on drive over gain
      - +0.07
      - +0.01
@@ -335,7 +343,7 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
    * - charge loop, large-signal (crest transients)
      - +0.59
      - +0.47
-     - +0.94
+     - +0.95
    * - injection
      - +0.02
      - +0.05
@@ -353,32 +361,34 @@ Terms at 200 mV and 10 kHz, three periods from reset, read half a period after t
      - +2.00
      - +2.08
    * - transistors, noiseless transient, extracted core
-     - +1.98
-     - +2.02
+     - +1.99
+     - +2.03
      - +2.11
    * - agreement (row model_agreement, limit ±2)
-     - -0.014
-     - -0.029
-     - -0.026
+     - -0.017
+     - -0.027
+     - -0.027
 
-The terms come from the model testbench of the release run of commit 0fc6c5c. The comparator's gain at the
+The terms come from the model testbench of the release run of commit 58e2d4f. The comparator's gain at the
 trip is 58.8, 59.3 and 53.2 dB, the hold capacitance measured at the node 10.97, 11.97 and 9.98 pF, and the
-charge device turns off 0.87, 0.80 and 0.92 us after vin's crest. The noise estimate, printed apart, is 23.5,
-21.8 and 26.1 uV rms at the comparator's input over the loop's bandwidth at the crest current.
+charge device turns off 0.85, 0.81 and 0.93 us after vin's crest. The noise estimate, printed apart, is 23.3,
+21.9 and 26.1 uV rms at the comparator's input over the loop's bandwidth at the crest current.
 
 Records from the model
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-records`` on commit 0fc6c5c ran the model testbench at the three corners, set the model beside
-whole-circuit runs (noiseless transients, core extracted) at 1, 10, 30 and 100 kHz at 50, 150 and 300 mV and
-two envelope cases at each corner, evaluated the model over 1, 2, 5, 10, 20, 50 and 100 kHz and 50 to 300 mV
-in 50 mV steps (three periods from reset each), its droop from 0 to 70 C, and the 3 sigma error with the
-spread of ``make montecarlo`` on the same commit. In that mismatch run of peak10k at tt all 50 samples ran; the
-worst error per sample has a mean of +2.31 mV and a sigma of 1.20 mV, and the worst of all is +5.39 mV
-(sample 8).
+``make model-records`` ran the model testbench at the three corners, set the model beside whole-circuit runs
+(noiseless transients, core extracted) at 1, 10, 30 and 100 kHz at 50, 150 and 300 mV and two envelope cases
+at each corner, evaluated the model over 1, 2, 5, 10, 20, 50 and 100 kHz and 50 to 300 mV in 50 mV steps (three
+periods from reset each), its droop from 0 to 70 C, and the 3 sigma error with the spread of ``make
+montecarlo`` on commit 58e2d4f. Its tt and ff_hot runs are from commit dcb0221 and its ss_cold run from commit
+b3bab46; the circuit is that of commit 58e2d4f in both, and the two differ only in the nodesets of the model's
+decks (design notes, "Supply current in reset"). In that mismatch run of peak10k at tt all 50 samples ran; the
+worst error per sample has a mean of +2.13 mV and a sigma of 0.95 mV, and the worst of all is +4.24 mV (sample
+20).
 
-Model and transistors agree within 2 mV at all 42 points. The largest difference is -0.94 mV (ff_hot, 150 mV,
-100 kHz: model +2.08 mV, transistors +3.02 mV), and the next -0.70 mV (ss_cold, 50 mV, 100 kHz). The largest
+Model and transistors agree within 2 mV at all 42 points. The largest difference is -0.95 mV (ff_hot, 150 mV,
+100 kHz: model +2.07 mV, transistors +3.02 mV), and the next -0.71 mV (ss_cold, 50 mV, 100 kHz). The largest
 error is at 1 kHz and 50 mV at ff_hot: +12.42 mV from the model and +12.69 mV from the transistors.
 
 .. list-table::
@@ -389,21 +399,21 @@ error is at 1 kHz and 50 mV at ff_hot: +12.42 mV from the model and +12.69 mV fr
      - ss_cold
      - ff_hot
    * - Model error over 1 to 100 kHz and 50 to 300 mV, noiseless (mV)
-     - +0.34 to +2.75
-     - +0.58 to +4.92
+     - +0.38 to +2.75
+     - +0.63 to +4.92
      - +0.96 to +12.42
    * - Model droop over 1 ms, worst from 0 to 70 C (mV)
      - -0.58
      - -0.26
      - +4.10
    * - Largest model error plus 3 sigma of the mismatch error, worst amplitude (mV)
-     - 6.60 (300 mV)
-     - 8.77 (300 mV)
-     - 16.26 (50 mV)
+     - 6.07 (300 mV)
+     - 8.25 (300 mV)
+     - 15.76 (50 mV)
 
-The mismatch sigma, 1.279 to 1.283 mV at each amplitude, comes from the 50 samples of ``make montecarlo`` at
+The mismatch sigma, 1.108 to 1.114 mV at each amplitude, comes from the 50 samples of ``make montecarlo`` at
 tt and is applied at every corner, because the mismatch run covers tt only. At ff_hot the bound exceeds ±15 mV
-for 50 mV (16.26 mV, at 1 kHz); at 100 mV it is 13.49 mV. The current into the hold at 70 C, some 31 pA from
+for 50 mV (15.76 mV, at 1 kHz); at 100 mV it is 12.98 mV. The current into the hold at 70 C, some 31 pA from
 the buffer's input gate near 0.65 V, acts over the 2.5 ms from the first crest to the read at 1 kHz and sets a
 nominal error of +12.7 mV there, to which the mismatch spread at 10 kHz is added. The 1 kHz figure is a
 stretch row of the specification, judged on nominal devices (peak_error_1k, +12.69 mV at ff_hot), and no row
@@ -414,7 +424,7 @@ Typical curves
 --------------
 
 The curves are drawn by ``doc/plots.py`` (``make datasheet-plots``) from the values of the release run of
-commit 0fc6c5c and the ``make model-records`` run of the same commit. The test-read curve reruns that run's
+commit 58e2d4f and the ``make model-records`` runs named above. The test-read curve reruns that run's
 testpin deck at tt with its waveforms written out. The layout picture is drawn by ``layout/plot.py`` (``make
 plot``).
 
@@ -439,16 +449,17 @@ plot``).
 .. figure:: core_layout.png
 
    The drawn core: comparator, charge-current source, charge device with its replica, cascode and mirror,
-   lockout and S1, 6410 um2 (``make plot`` on commit 0fc6c5c).
+   lockout and S1, 6614 um2 (``make plot`` on commit 58e2d4f).
 
 Drawn core
 ----------
 
 ``signoff run signoff/core.toml`` checks DRC, LVS and the charge_loop row on the core alone (SIGNOFF PASS core
-in the release run of commit 0fc6c5c), 6410 um2. The drawing shields hold, the charge gate, leak and the
+in the release run of commit 58e2d4f), 6614 um2. The drawing shields hold, the charge gate, leak and the
 comparator's first stage between quiet tracks, and the layout script stops when any other net comes within 0.8
 um of them. Lead, the comparator's mirror node, is not shielded, because the pair's interleaved drains bring
-its drops across those of the first stage; its largest coupling is 2.6 fF.
+its drops across those of the first stage; its largest coupling, to the pair's tail, is 2.7 fF in that run's
+extraction.
 
 Control logic
 -------------
@@ -549,7 +560,7 @@ Planted faults are patches that a test applies to a copy of the project, and eac
      - S3's clear against S1 dropped from S3's start, a hazard that shows only with skewed pins
      - logic_overlaps
    * - ``lockout_undriven.patch``
-     - the lockout left undriven, both the PMOS on the charge gate and the comparator's input
+     - the lockout left undriven: the PMOS on the charge gate and the comparator's two lockout inputs
      - reset_level
    * - ``replica_gate_open.patch``
      - the replica's gate left open in the drawing

@@ -663,9 +663,9 @@ so the gate starts down at once while the first stage is still in range, and the
 bring it back within about 65 ns. A clamp diode from the source node to the gate did not shorten the burst
 (schematic core without the wiring: 52.6 mV against 52.4 mV).
 
-The first stage is now pulled to its hold level while S1 is closed, by an nbias sink of twice the tail
-switched by s1, and first settles where the clamp makes up the difference, as in hold. This costs about 1 uA
-more while S1 is closed. The source is 16 um, eight times the bias leg (4.3 uA saturated at tt), so a burst
+The first stage was then pulled to its hold level while S1 was closed, by an nbias sink of twice the tail
+switched by s1, and first settled where the clamp made up the difference, as in hold. That cost was estimated
+at about 1 uA and not simulated; it was 2.7 uA, and the sink now works another way (Supply current in reset). The source is 16 um, eight times the bias leg (4.3 uA saturated at tt), so a burst
 stays near the loop's own current. The full charge current falls from 3.35 to 3.48 uA to 2.58 to 2.67 uA
 (chargeloop), above the 1.9 uA that the steepest 100 kHz slope needs, and the charge loop's worst margin moves
 from 60.8 to 61.1 degrees (release run of commit 0fc6c5c). Drawn and extracted, the first burst is 10.6 to
@@ -686,3 +686,78 @@ source stepping failed after it. The same netlist converged with the new sink no
 or 1.0 V and failed at 0.69 or 0.75 V, so a nodeset would only move the failure. The [spice] options of every
 configuration now carry noopiter, which starts gmin stepping from the nodesets, and every deck of the release
 run of commit 0fc6c5c converged that way.
+
+Supply current in reset
+-----------------------
+
+The supply testbench read the current only in normal mode, idle and with an input running, after the reset had
+ended. The specification's supply row names no mode, and a tag may hold the detector in reset between
+measurements, so the testbench now also reads it from 450 to 500 us with rst high from 400 us and a 300 mV,
+100 kHz input running. On the circuit of commit 6418882, core extracted, that read 9.49 uA at tt against 8 uA
+or less, with 6.73 uA idle.
+
+Zero-volt probes in the comparator of the whole circuit at tt, with the schematic core, rst high and the same
+input (scratch transients, outside CI), gave the cause: the first-stage hold sink carried 2.72 uA and the
+clamp 2.68 uA, against a tail of 1.12 uA. Whenever vin stands above the hold, which S1 and S2 keep at vcm, the
+pair steers the tail to the vin side and the load mirror copies it into first, so the sink had to take more
+than the tail to hold first down, and all it took came from vdd through the clamp.
+
+The loads now carry nothing through a reset. A PMOS switch on s1b pulls the load diode to vdd while S1 is
+closed, so the vin side's current comes straight from vdd, the load copies nothing into first and the second
+stage's sink copy is off. The sink is the tail's own size (2 um by 4 um on nbias), so it takes the sense
+device's place and first sits where the clamp carries one tail current, as in hold. The probes then (switch 1
+um by 0.5 um) read 1.21 uA in the sink, 1.74 uA in the clamp and nothing in the loads, and the whole circuit
+6.18 uA. The switch is off in normal mode, where its leakage from vdd into the diode only takes current from
+the loads, so it can only turn the comparator further off.
+
+The attempts, each drawn and extracted, were compared in the function testbench's crest releases at tt and at
+ss, 1.32 V, 0 C (scratch transients with the waveforms written out, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - vin's highest point after the 50 mV release at tt (V)
+     - Held at tt (V)
+   * - none (commit 6418882, sink of twice the tail)
+     - 0.65104
+     - 0.65222
+   * - 1 um by 0.5 um, in the load row
+     - 0.65405
+     - 0.65220
+   * - 1 um by 0.5 um, in the second-stage row beside the lockout
+     - 0.65178
+     - 0.65215
+   * - 0.5 um by 0.4 um, in the second-stage row beside the lockout
+     - 0.65121
+     - 0.65215
+
+Every attempt held the crest releases where the twice-the-tail sink had held them (the first one 0.6518,
+0.6536 V at ss_cold and ff_hot for 50 mV, against 0.6518 and 0.6536 V). The first one, though, kicked vin by
+up to 4 mV as S1 opened: the switch's channel charge and a new s1b spine laid beside lead's lifted the diode
+19 mV above vdd, and the vin device carried the step onto vin through its 10 kOhm source. The function
+testbench takes the peak as vin's highest point, so it read that kick as -1.8 to -2.9 mV of error. Moved
+beside the lockout, where s1b already runs, the switch no longer needs its own track, and at 0.5 um by 0.4 um
+(the least length that the layout script draws) its gate holds two fifths of the first one's channel charge;
+the kick is then 0.2 mV above the old circuit's at tt, and at ss, 1.32 V, 0 C vin rises no higher than the
+next crest. The core grows from 6410 to 6614 um2. The planted fault lockout_undriven ties the switch's gate to
+vdd as well, since the switch is part of the lockout.
+
+In the release run of commit 58e2d4f the circuit draws 6.18 uA in reset at tt, 0.55 uA under the 6.73 uA of
+the idle state after a reset, in which the second stage is still half on while vin sits at the hold, and 5.58
+uA with the 300 mV, 100 kHz input running. The crest releases read +0.10 to +4.84 mV at the three corners at
+both ends of the supply, against -0.33 to +5.97 mV in the release run of commit 0fc6c5c. The worst mismatch
+sample of peak_error moved from +3.36, +6.17 and +3.90 mV to +2.41, +5.35 and +2.91 mV at tt, ss_cold and
+ff_hot, while on nominal devices the six amplitudes of peak10k at tt read +1.62 to +2.15 mV, within 0.01 mV of
+the circuit of commit 6418882 (peak10k at tt on both, outside CI). The move is in the samples, which now
+include one device more and a smaller sink; how far each sample's draws changed was not examined.
+
+With the loads switched off through a reset, ``make model-records`` stopped at ss_cold three times on crest
+decks at 1 kHz and 200 or 300 mV, whose operating points gmin stepping no longer found from the model decks'
+nodesets (lead, first and the tail at 0.9, 0.9 and 0.6 V, the charge gate, its source and comp at 1.2 V), so
+source stepping found them and the model testbench refused the run. In hold, and in reset now, lead sits near
+vdd, first at 0.70 V and the tail at 0.50 V (ss_cold, 0.8 V hold). The nodesets of
+``model/decks/hold_node.inc`` now start lead 0.05 V under vdd, first at 0.75 V, the tail at 0.5 V and the
+charge gate, its source and comp at 1.05 V. Every crest deck that the stopped runs had written then reached
+its operating point in gmin stepping (transients of 2 ns, outside CI), and the runs of ``make model-records``
+that the datasheet names found none by source stepping.

@@ -6,7 +6,8 @@ specification and the plan. Each finding below came with a failing case calculat
 and the plan was changed before design began. Findings R10 to R22 came from a review of the first cut, which
 was simulated, and from a review of the revised plan; cases C1 to C3 of a second review of the plan appear
 among them. Findings R23 to R34 came from a review of the built detector, simulated, and R35 to R39 from a
-review of the plan as revised after it. R43 came from a review of the released detector. The last column
+review of the plan as revised after it. R43 came from a review of the released detector, and F1 from the
+supply testbench once it read the current in reset. The last column
 names the testbench and the figure it prints, from the release run of commit 4b5e52c unless the row names
 another run or compares with one. Where no run covers a
 finding yet, the row says so; a finding that stands for a row, cell or fault of the specification would also
@@ -332,7 +333,12 @@ stand in ``signoff/pending``, which is empty.
      - A 50 mV crest release at ss, 1.32 V, 0 C held +31.5 mV.
      - high
      - First stage held at its hold level through reset, and a 16 um source.
-     - ``function``, crest releases at both supplies: -0.33 to +5.97 mV (commit 0fc6c5c).
+     - ``function``, crest releases at both supplies: +0.10 to +4.84 mV (commit 58e2d4f).
+   * - F1
+     - In reset the circuit drew 9.49 uA at tt: the first-stage hold sink fought the load mirror.
+     - high
+     - A switch on s1b turns the loads off; the sink is one tail current.
+     - ``supply``, ``idd_ua`` in reset: 6.18 uA (commit 58e2d4f).
 
 Of the smaller findings of the review of the built detector, ``scripts/settling.py`` and ``scripts/inl.py``
 reject NaN and infinite samples, with tests; the noise-bias test checks a known answer worked out in its

@@ -18,7 +18,7 @@ doc/datasheet.rst is the reference manual; doc/design_notes.rst and doc/design_r
 
 ## Results
 
-From the release run of commit 0fc6c5c (`signoff run signoff/itapek.toml --release`). In the netlist column,
+From the release run of commit 58e2d4f (`signoff run signoff/itapek.toml --release`). In the netlist column,
 extracted means the core extracted from its drawing with bias, buffer, switches and control from their
 netlists (signoff prints such rows as "met on the schematic", since those four blocks are not drawn);
 schematic means a row on the buffer's netlist alone; model means the model against that extracted circuit.
@@ -26,22 +26,23 @@ peak_error has 5 mismatch samples and buffer_offset 30 (mean and 3 sigma) at eac
 
 | row (bench) | tt | ss_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|
-| function, worst of six cases (function, mV) | +3.50 | +2.92 | +5.97 | within ±15 | extracted |
-| peak_error, 50 to 300 mV at 10 kHz (peak10k, mV) | +3.36 | +6.17 | +3.90 | within ±15 | extracted |
-| envelope, rising and stepped amplitudes (envelope, mV) | -3.12 | +4.76 | +7.59 | within ±8.6 | extracted |
+| function, worst of six cases (function, mV) | +3.24 | +2.69 | +4.84 | within ±15 | extracted |
+| peak_error, 50 to 300 mV at 10 kHz (peak10k, mV) | +2.41 | +5.35 | +2.91 | within ±15 | extracted |
+| envelope, rising and stepped amplitudes (envelope, mV) | -3.10 | +4.77 | +7.58 | within ±8.6 | extracted |
 | inl (peak10k, mV) | 0.03 | 1.19 | 0.09 | 3 or less | extracted |
 | droop over 1 ms (droop, mV) | 0.47 | 0.25 | 4.08 | 5 or less | extracted |
-| settling (step100k, us) | 7.87 | 7.95 | 7.63 | 200 or less | extracted |
+| settling (step100k, us) | 7.87 | 7.94 | 7.61 | 200 or less | extracted |
 | phase_margin, buffer (loop, deg) | 68.7 | 70.8 | 66.2 | 55 or more | schematic |
 | charge_loop (chargeloop, deg) | 70.2 | 76.6 | 61.1 | 45 or more | extracted |
 | charge_low_current, overshoot (chargestep, mV) | 0.43 | 0.34 | 0.47 | 0.5 or less | extracted |
 | test_pin (testpin, mV) | -0.49 | -0.49 | -0.56 | within ±2 | extracted |
 | test_read_entry (testpin, mV) | -0.04 | -0.02 | +0.06 | within ±0.5 | extracted |
-| reset_level (function, mV) | +0.003 | +0.058 | +0.001 | within ±2 | extracted |
+| reset_level (function, mV) | +0.003 | +0.064 | +0.001 | within ±2 | extracted |
 | buffer_offset (bufferoffset, mV) | -1.15 to +0.90 | -1.18 to +0.95 | -1.18 to +0.93 | within ±1.8 | schematic |
 | supply_current, idle (supply, uA) | 6.73 | | | 8 or less | extracted |
-| peak_error_1k, stretch (peak1k, mV) | +1.66 | +4.87 | +12.69 | within ±15 | extracted |
-| model_agreement (model, mV) | -0.014 | -0.029 | -0.026 | within ±2 | model against extracted |
+| supply_current, in reset with 300 mV running (supply, uA) | 6.18 | | | 8 or less | extracted |
+| peak_error_1k, stretch (peak1k, mV) | +1.67 | +4.88 | +12.69 | within ±15 | extracted |
+| model_agreement (model, mV) | -0.017 | -0.027 | -0.027 | within ±2 | model against extracted |
 
 Control logic, one run without corners: logic_bench 0, logic_reset 0, logic_overlaps 0 and logic_glitches 0
 (one, two and three pins changed with skews of 0 to 12 ns), flow_violations 0, slack 0.552 ns slow and 0.200
@@ -49,11 +50,11 @@ ns fast with a 5% derate on the hold path from rst to s2; the longest path, 4.60
 runs from preset or test through S3's and S1's arbiters to S4's driver. The core alone (`signoff run
 signoff/core.toml --release`) passes DRC, LVS and charge_loop.
 
-Release: `signoff run signoff/itapek.toml --release` on commit 0fc6c5c ended in `SIGNOFF PASS itapek` (spec:
+Release: `signoff run signoff/itapek.toml --release` on commit 58e2d4f ended in `SIGNOFF PASS itapek` (spec:
 23 of 23 items, faults: 5 of 5) and `signoff run signoff/core.toml --release` in `SIGNOFF PASS core`;
-signoff/pending is empty. The function row now also releases resets at crests of 50 and 300 mV at both ends
-of the supply (vdd_alt). A finding that no row judges: the model's 3 sigma estimate at 1 kHz, 50 mV and ff_hot
-is 16.26 mV on the stretch figure (datasheet, "Records from the model").
+signoff/pending is empty. The supply row now also reads the current with rst held high. A finding that no row
+judges: the model's 3 sigma estimate at 1 kHz, 50 mV and ff_hot is 15.76 mV on the stretch figure (datasheet,
+"Records from the model").
 
 ## Use
 
