@@ -11,7 +11,9 @@ supply testbench once it read the current in reset. The last column
 names the testbench and the figure it prints, from the release run of commit 4b5e52c unless the row names
 another run or compares with one. Where no run covers a
 finding yet, the row says so; a finding that stands for a row, cell or fault of the specification would also
-stand in ``signoff/pending``, which is empty.
+stand in ``signoff/pending``, which is empty. Findings R40 to R42 and R44 to R57 of the review of the released
+detector and of the review of the plan for the driver and the hold current have no row here yet, and no test or
+run of the project covers them yet.
 
 .. list-table::
    :header-rows: 1

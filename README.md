@@ -55,11 +55,12 @@ Release: `signoff run signoff/itapek.toml --release` on commit 58e2d4f ended in 
 signoff/pending is empty. The supply row now also reads the current with rst held high. A finding that no row
 judges: the model's 3 sigma estimate at 1 kHz, 50 mV and ff_hot is 15.76 mV on the stretch figure (datasheet,
 "Records from the model"). `bash .ci/run` passed in a clean clone of commit b3bab46 with ../shared beside it
-and an empty HOME: 4068 s in all, `make test` 3521 s, 182 pytest tests, SIGNOFF PASS core and SIGNOFF PASS
-itapek, signoff/pending empty. That is over the 20 minutes set for CI on 8 cores: in that run the spec check
-took 2010 s and the planted faults 1267 s, and step100k alone ran about 900 s at each corner on this machine,
-for the circuit before the reset repair as well (914 s against 943 s at tt, outside CI); shortening CI is not
-part of this change.
+and an empty HOME: 4068 s in all: installs and `make` 547 s, then `make test` 3521 s (pytest 219 s, signoff on
+the core about 40 s, signoff on itapek with its spec check 2010 s and its planted faults 1267 s); 182 pytest
+tests, SIGNOFF PASS core and SIGNOFF PASS itapek, signoff/pending empty. That is over the 20 minutes set for
+CI on 8 cores and the 15-minute goal; step100k alone ran about 900 s at each corner on this machine, for the
+circuit before the reset repair as well (914 s against 943 s at tt, outside CI); shortening CI is not part of
+this change.
 
 ## Use
 
